@@ -1,0 +1,19 @@
+* compression    stepped-amplitude transient, -55 to 0 dBm in 1 dB steps
+.include benches/harness.inc
+
+.param fc=2.45e9
+.param first_dbm=-55 steps=56 step_time=8n lead=2n
+
+
+vsup    sup   0     {vdd}
+vpd     pdsrc 0     0
+
+* The level is held for the first 2 ns, then rises 1 dB every step.
+brf     src   0     v = 2*sqrt(2*50*pow(10, (first_dbm + max(0, floor((time - lead)/step_time)) - 30)/10)) * sin(2*pi*fc*time)
+
+.control
+save v(src) v(rfout) v(vcc) i(vsup) v(xdut.c2) v(xdut.c3)
+tran 2p 450n 0 5p
+write compression.raw v(src) v(rfout) v(vcc) i(vsup) v(xdut.c2) v(xdut.c3)
+.endc
+.end

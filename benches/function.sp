@@ -1,0 +1,17 @@
+* function    whole-circuit gain at 2.45 GHz, -45 dBm tone
+.include benches/harness.inc
+
+.param fc=2.45e9
+.param pin_dbm=-45
+.param emf={2*sqrt(2*50*10**((pin_dbm-30)/10))}
+
+vsup    sup   0     {vdd}
+vrf     src   0     sin(0 {emf} {fc})
+vpd     pdsrc 0     0
+
+.control
+save v(src) v(rfout) i(vsup)
+tran 2p 40n 0 5p
+write function.raw v(src) v(rfout) i(vsup)
+.endc
+.end

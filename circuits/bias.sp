@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* bias.sp    reference mirror, bypasses and power-down switches
+* ------------------------------------------------------------------------------
+
+.subckt bias vcc gnd iref pd ref2 ref3
+
+* ------------------------------------------------------------------------------
+* PMOS mirror, 0.2 mA into 0.9 mA and 1.9 mA
+* ------------------------------------------------------------------------------
+* All three devices share L and a 10 um finger, so the ratio is set by the
+* finger count alone (40 : 180 : 380). Moderate inversion keeps the saturation
+* voltage near 0.11 V, the headroom above the replica nodes at slow_cold.
+xmp0    iref iref vcc vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u  ps=824u
+xmp2    ref2 iref vcc vcc sg13_lv_pmos w=1800u l=0.5u ng=180 ad=540p  as=540p  pd=3708u ps=3708u
+xmp3    ref3 iref vcc vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u
+
+* ------------------------------------------------------------------------------
+* Bypasses
+* ------------------------------------------------------------------------------
+* The gate line is bypassed to VCC, not to ground, so that V_SG holds still
+* when the shared rail steps.
+xcgate  iref vcc  cap_cmim w=258u l=258u                        ; 100 pF
+xcref2  ref2 gnd  cap_cmim w=258u l=258u                        ; 100 pF
+xcref3  ref3 gnd  cap_cmim w=258u l=258u                        ; 100 pF, base node under 30 ohm at 20 MHz
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+xmpi    pdb  pd   vcc vcc sg13_lv_pmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmni    pdb  pd   gnd gnd sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* lifts the gate line so that no mirror current flows, and passes IREF
+xmpoff  iref pdb  vcc vcc sg13_lv_pmos w=40u l=0.13u ng=4 ad=12p as=12p pd=52u ps=52u
+
+* ground the replica bases
+xmn2    ref2 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=14u
+xmn3    ref3 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=14u
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cw_gate iref gnd 200f
+cw_ref2 ref2 gnd 100f
+cw_ref3 ref3 gnd 100f
+.ends bias

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------
+* output_network.sp    collector chokes, output match and supply decap
+* ------------------------------------------------------------------------------
+
+.include coil.sp
+
+.subckt output_network c2 c3 rfout vcc gnd
+
+* ------------------------------------------------------------------------------
+* Collector feeds
+* ------------------------------------------------------------------------------
+xchoke2 vcc  c2   coil l=10n                                    ; driver feed, 950 ohm parallel loss
+xchoke3 vcc  c3   coil l=4n                                     ; 30 mA drops 18 mV in 0.6 ohm
+
+* ------------------------------------------------------------------------------
+* Low-pass match, 50 ohm to about 25 ohm at the collector
+* ------------------------------------------------------------------------------
+xlout   c3   mo   coil l=1.6n
+xcsh    mo   gnd  cap_cmim w=29u l=29u                          ; 1.3 pF
+xcout   mo   rfout cap_cmim w=82u l=82u                         ; 10 pF DC block
+
+* ------------------------------------------------------------------------------
+* Supply decap
+* ------------------------------------------------------------------------------
+xdecap  vcc  gnd  cap_cmim w=258u l=258u                        ; 100 pF
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cw_mo   mo   gnd  40f
+cw_out  rfout gnd 60f
+.ends output_network

@@ -1,0 +1,46 @@
+# ==============================================================================
+# bench.py
+# Shared plumbing of the testbench post scripts
+# ==============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from rapier.raw import read_plot
+
+CARRIER_HZ = 2.45e9
+
+# An EMF of peak E behind 50 ohm makes E^2 / 400 available, 6.02 dB below the
+# power of the same peak across 50 ohm.
+AVAILABLE_OFFSET_DB = 20.0 * math.log10(2.0)
+
+
+def run_dir():
+    """Folder of the current run, as signoff sets it."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    path = Path(folder)
+    if not path.is_dir():
+        raise SystemExit(f"SIGNOFF_DIR {folder} is not a folder")
+    return path
+
+
+def load(name, plotname=None):
+    """The plot that the deck wrote as NAME.raw in the run folder."""
+    return read_plot(run_dir() / f"{name}.raw", plotname)
+
+
+def figure(name, value, digits=4):
+    """Print one figure in the form signoff reads."""
+    if value is None or not math.isfinite(value):
+        raise SystemExit(f"figure {name} has no finite value ({value})")
+    print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()
+
+
+def note(text):
+    """A line of context that is not a figure."""
+    print(f"# {text}")

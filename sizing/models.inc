@@ -1,0 +1,12 @@
+* kit model libraries and temperature for one sizing condition
+* ==============================================================================
+* models.inc
+* Corner libraries, filled in by rapier.sizing
+* ==============================================================================
+
+.lib ${models}/cornerHBT.lib   ${hbt}
+.lib ${models}/cornerMOSlv.lib ${mos}
+.lib ${models}/cornerRES.lib   ${res}
+.lib ${models}/cornerCAP.lib   ${cap}
+
+.temp ${temperature}

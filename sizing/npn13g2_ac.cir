@@ -1,0 +1,23 @@
+* npn13G2 single emitter, small-signal h21, y21 and y22 at set bias points
+* ==============================================================================
+* npn13g2_ac.cir
+* Operating point and AC sweep per bias point
+* ==============================================================================
+
+.include models.inc
+
+* Per bias point n, the "a" device is driven by an AC current into the base
+* while a 1 MH choke holds the DC base voltage. The "o" device has its base
+* held by the DC source and an AC voltage on the collector.
+${devices}
+
+.control
+op
+set wr_singlescale
+set wr_vecnames
+wrdata npn13g2_op.txt ${op_vectors}
+ac dec 20 100meg 100g
+wrdata npn13g2_ac.txt ${ac_vectors}
+.endc
+
+.end
