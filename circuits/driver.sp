@@ -14,7 +14,7 @@ xrpad   pad     base    gnd rsil w=2u l=2.5u                   ; 13 ohm series p
 xrbias  ref2    base    gnd rppd w=2u l=0.44u                  ; 60 ohm shunt to AC ground
 
 * ------------------------------------------------------------------------------
-* Stage 2, 20 emitters at 0.3 mA
+* Stage 2, 20 emitters at 0.4 mA
 * ------------------------------------------------------------------------------
 * Every finger has its own degeneration so that the 10 % area mismatch of
 * each instance is relieved by the 25 mV drop.
@@ -39,27 +39,27 @@ xq18    out base e18 gnd npn13G2 Nx=1
 xq19    out base e19 gnd npn13G2 Nx=1
 xq20    out base e20 gnd npn13G2 Nx=1
 
-* 83 ohm drops 25 mV at 0.3 mA
-xre1    e1  gnd gnd rsil w=0.5u l=4.74u
-xre2    e2  gnd gnd rsil w=0.5u l=4.74u
-xre3    e3  gnd gnd rsil w=0.5u l=4.74u
-xre4    e4  gnd gnd rsil w=0.5u l=4.74u
-xre5    e5  gnd gnd rsil w=0.5u l=4.74u
-xre6    e6  gnd gnd rsil w=0.5u l=4.74u
-xre7    e7  gnd gnd rsil w=0.5u l=4.74u
-xre8    e8  gnd gnd rsil w=0.5u l=4.74u
-xre9    e9  gnd gnd rsil w=0.5u l=4.74u
-xre10   e10 gnd gnd rsil w=0.5u l=4.74u
-xre11   e11 gnd gnd rsil w=0.5u l=4.74u
-xre12   e12 gnd gnd rsil w=0.5u l=4.74u
-xre13   e13 gnd gnd rsil w=0.5u l=4.74u
-xre14   e14 gnd gnd rsil w=0.5u l=4.74u
-xre15   e15 gnd gnd rsil w=0.5u l=4.74u
-xre16   e16 gnd gnd rsil w=0.5u l=4.74u
-xre17   e17 gnd gnd rsil w=0.5u l=4.74u
-xre18   e18 gnd gnd rsil w=0.5u l=4.74u
-xre19   e19 gnd gnd rsil w=0.5u l=4.74u
-xre20   e20 gnd gnd rsil w=0.5u l=4.74u
+* 62.5 ohm drops 25 mV at 0.4 mA
+xre1    e1  gnd gnd rsil w=0.5u l=3.24u
+xre2    e2  gnd gnd rsil w=0.5u l=3.24u
+xre3    e3  gnd gnd rsil w=0.5u l=3.24u
+xre4    e4  gnd gnd rsil w=0.5u l=3.24u
+xre5    e5  gnd gnd rsil w=0.5u l=3.24u
+xre6    e6  gnd gnd rsil w=0.5u l=3.24u
+xre7    e7  gnd gnd rsil w=0.5u l=3.24u
+xre8    e8  gnd gnd rsil w=0.5u l=3.24u
+xre9    e9  gnd gnd rsil w=0.5u l=3.24u
+xre10   e10 gnd gnd rsil w=0.5u l=3.24u
+xre11   e11 gnd gnd rsil w=0.5u l=3.24u
+xre12   e12 gnd gnd rsil w=0.5u l=3.24u
+xre13   e13 gnd gnd rsil w=0.5u l=3.24u
+xre14   e14 gnd gnd rsil w=0.5u l=3.24u
+xre15   e15 gnd gnd rsil w=0.5u l=3.24u
+xre16   e16 gnd gnd rsil w=0.5u l=3.24u
+xre17   e17 gnd gnd rsil w=0.5u l=3.24u
+xre18   e18 gnd gnd rsil w=0.5u l=3.24u
+xre19   e19 gnd gnd rsil w=0.5u l=3.24u
+xre20   e20 gnd gnd rsil w=0.5u l=3.24u
 
 * ------------------------------------------------------------------------------
 * Replica QR2, 3 emitters beside the stage
@@ -67,9 +67,9 @@ xre20   e20 gnd gnd rsil w=0.5u l=4.74u
 xqr1    ref2 ref2 er1 gnd npn13G2 Nx=1
 xqr2    ref2 ref2 er2 gnd npn13G2 Nx=1
 xqr3    ref2 ref2 er3 gnd npn13G2 Nx=1
-xrr1    er1 gnd gnd rsil w=0.5u l=4.74u
-xrr2    er2 gnd gnd rsil w=0.5u l=4.74u
-xrr3    er3 gnd gnd rsil w=0.5u l=4.74u
+xrr1    er1 gnd gnd rsil w=0.5u l=3.24u
+xrr2    er2 gnd gnd rsil w=0.5u l=3.24u
+xrr3    er3 gnd gnd rsil w=0.5u l=3.24u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

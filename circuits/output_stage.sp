@@ -11,14 +11,14 @@
 * bypassed ref3 node. This sets the stage gain, keeps mu above 1 with the
 * tuned interstage and holds the Miller AM-PM down, and it carries the DC base
 * current of the fingers.
-xrb1    ref3 b3 gnd rsil w=1u l=10.2u
-xrb2    ref3 b3 gnd rsil w=1u l=10.2u
-xrb3    ref3 b3 gnd rsil w=1u l=10.2u
-xrb4    ref3 b3 gnd rsil w=1u l=10.2u
-xrb5    ref3 b3 gnd rsil w=1u l=10.2u
-xrb6    ref3 b3 gnd rsil w=1u l=10.2u
-xrb7    ref3 b3 gnd rsil w=1u l=10.2u
-xrb8    ref3 b3 gnd rsil w=1u l=10.2u
+xrb1    ref3 b3 gnd rsil w=1u l=6.5u
+xrb2    ref3 b3 gnd rsil w=1u l=6.5u
+xrb3    ref3 b3 gnd rsil w=1u l=6.5u
+xrb4    ref3 b3 gnd rsil w=1u l=6.5u
+xrb5    ref3 b3 gnd rsil w=1u l=6.5u
+xrb6    ref3 b3 gnd rsil w=1u l=6.5u
+xrb7    ref3 b3 gnd rsil w=1u l=6.5u
+xrb8    ref3 b3 gnd rsil w=1u l=6.5u
 
 * ------------------------------------------------------------------------------
 * Stage 3, 64 emitters at 0.47 mA

@@ -1,0 +1,80 @@
+* bias    quiescent currents, mirror ratios and replica headroom
+.include benches/harness.inc
+
+vsup    sup   0     {vdd}
+vpd     pdsrc 0     0
+rsrc    rfin  0     50
+rload   rfout 0     50
+
+.control
+save v(sup) v(vcc) v(xdut.ref2) v(xdut.ref3) v(iref) i(vsup)
+tran 10n 2u
+
+* ------------------------------------------------------------------------------
+* Collector currents at the end of the run
+* ------------------------------------------------------------------------------
+let stage3 = 0
+let k = 1
+while k <= 64
+  set n = "$&k"
+  let stage3 = stage3 + @q.xdut.xout.xq{$n}.qnpn13g2[ic]
+  let k = k + 1
+end
+let replica3 = 0
+let k = 1
+while k <= 4
+  set n = "$&k"
+  let replica3 = replica3 + @q.xdut.xout.xqr{$n}.qnpn13g2[ic]
+  let k = k + 1
+end
+let stage2 = 0
+let k = 1
+while k <= 20
+  set n = "$&k"
+  let stage2 = stage2 + @q.xdut.xdrv.xq{$n}.qnpn13g2[ic]
+  let k = k + 1
+end
+let replica2 = 0
+let k = 1
+while k <= 3
+  set n = "$&k"
+  let replica2 = replica2 + @q.xdut.xdrv.xqr{$n}.qnpn13g2[ic]
+  let k = k + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let last = length(time) - 1
+let supply = -i(vsup)[last]
+let power_mw = 1e3 * supply * v(sup)[last]
+let error3 = 100 * abs((stage3 / replica3) / (64 / 4) - 1)
+let error2 = 100 * abs((stage2 / replica2) / (20 / 3) - 1)
+let ratio_error_pct = max(error3, error2)
+let stage3_ma = 1e3 * stage3
+let stage2_ma = 1e3 * stage2
+let replica3_ma = 1e3 * replica3
+let replica2_ma = 1e3 * replica2
+let supply_ma = 1e3 * supply
+let ref3_v = v(xdut.ref3)[last]
+let ref2_v = v(xdut.ref2)[last]
+let vds3_v = v(vcc)[last] - v(xdut.ref3)[last]
+let vds2_v = v(vcc)[last] - v(xdut.ref2)[last]
+let vsg_v = v(vcc)[last] - v(iref)[last]
+
+echo "power_mw = $&power_mw"
+echo "ratio_error_pct = $&ratio_error_pct"
+echo "ratio3_error_pct = $&error3"
+echo "ratio2_error_pct = $&error2"
+echo "supply_ma = $&supply_ma"
+echo "stage3_ma = $&stage3_ma"
+echo "replica3_ma = $&replica3_ma"
+echo "stage2_ma = $&stage2_ma"
+echo "replica2_ma = $&replica2_ma"
+echo "ref3_v = $&ref3_v"
+echo "ref2_v = $&ref2_v"
+echo "pmos3_vsd_v = $&vds3_v"
+echo "pmos2_vsd_v = $&vds2_v"
+echo "mirror_vsg_v = $&vsg_v"
+.endc
+.end

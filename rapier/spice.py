@@ -1,0 +1,59 @@
+# ==============================================================================
+# spice.py
+# Deck writing and ngspice runs for command benches
+# ==============================================================================
+
+import os
+import subprocess
+from pathlib import Path
+
+from rapier.raw import read_plot
+
+ERROR_WORDS = ("error", "fatal", "aborted", "timestep too small", "no convergence")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed or left no result."""
+
+
+def project_root():
+    return Path(__file__).resolve().parent.parent
+
+
+def spiceinit(folder):
+    """ngspice start-up file with the kit's OSDI models, one thread."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        path = kit / model
+        if not path.is_file():
+            raise SimulationError(f"missing OSDI model {path}")
+        lines.append(f"osdi {path}")
+    lines.append(f"setcs sourcepath = ( $sourcepath '{project_root()}' )")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(folder, name, body):
+    """Write NAME.sp around the signoff header and netlist, run it, return its plot."""
+    folder = Path(folder)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace").lower()
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    for line in text.splitlines():
+        if any(word in line for word in ERROR_WORDS) and "warning" not in line:
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
+    raw = folder / f"{name}.raw"
+    if not raw.is_file():
+        raise SimulationError(f"{deck} wrote no {raw.name}")
+    return read_plot(raw)
