@@ -9,19 +9,20 @@
 * ------------------------------------------------------------------------------
 * All three devices share L and a 10 um finger, so the ratio is set by the
 * finger count alone (40 : 240 : 380). Moderate inversion keeps the saturation
-* voltage near 0.11 V, the headroom above the replica nodes at slow_cold.
+* voltage near 0.09 V, inside the headroom above the replica nodes at slow_cold.
 xmp0    iref iref vcc vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u  ps=824u
-xmp2    ref2 iref vcc vcc sg13_lv_pmos w=2400u l=0.5u ng=240 ad=720p  as=720p  pd=4944u ps=4944u
-xmp3    ref3 iref vcc vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u
+xmp2    ref2 gate vcc vcc sg13_lv_pmos w=2400u l=0.5u ng=240 ad=720p  as=720p  pd=4944u ps=4944u
+xmp3    ref3 gate vcc vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u
 
 * ------------------------------------------------------------------------------
 * Bypasses
 * ------------------------------------------------------------------------------
-* The gate line is bypassed to VCC, not to ground, so that V_SG holds still
-* when the shared rail steps.
-xcgate  iref vcc  cap_cmim w=258u l=258u                        ; 100 pF
-xcref2  ref2 gnd  cap_cmim w=258u l=258u                        ; 100 pF
-xcref3  ref3 gnd  cap_cmim w=258u l=258u                        ; 100 pF, base node under 30 ohm at 20 MHz
+* The reference gate is bypassed to VCC, not to ground, so that V_SG holds
+* still when the shared rail steps. The overlap of the output devices and the
+* host capacitance on IREF pull against it, so it is large.
+xcgate  iref vcc  cap_cmim w=408u l=408u                        ; 250 pF, 1.1 % of a rail step reaches V_SG
+xcref2  ref2 gnd  cap_cmim w=365u l=365u                        ; 200 pF
+xcref3  ref3 gnd  cap_cmim w=447u l=447u                        ; 300 pF, absorbs the interstage block's charge
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -29,8 +30,11 @@ xcref3  ref3 gnd  cap_cmim w=258u l=258u                        ; 100 pF, base n
 xmpi    pdb  pd   vcc vcc sg13_lv_pmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmni    pdb  pd   gnd gnd sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* lifts the gate line so that no mirror current flows, and passes IREF
-xmpoff  iref pdb  vcc vcc sg13_lv_pmos w=40u l=0.13u ng=4 ad=12p as=12p pd=52u ps=52u
+* The reference diode stays on in power-down, so its 250 pF bypass keeps V_SG
+* and wake-up only shares charge with the output gates. IREF is the host's
+* current in either state.
+xmps    gate pd   iref vcc sg13_lv_pmos w=200u l=0.13u ng=20 ad=60p as=60p pd=260u ps=260u
+xmpoff  gate pdb  vcc  vcc sg13_lv_pmos w=20u  l=0.13u ng=2  ad=6p  as=6p  pd=26u  ps=26u
 
 * ground the replica bases
 xmn2    ref2 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=14u
@@ -39,7 +43,8 @@ xmn3    ref3 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-cw_gate iref gnd 200f
+cw_iref iref gnd 100f
+cw_gate gate gnd 200f
 cw_ref2 ref2 gnd 100f
 cw_ref3 ref3 gnd 100f
 .ends bias

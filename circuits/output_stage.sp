@@ -161,10 +161,12 @@ xqr1    ref3 ref3 er1 gnd npn13G2 Nx=1
 xqr2    ref3 ref3 er2 gnd npn13G2 Nx=1
 xqr3    ref3 ref3 er3 gnd npn13G2 Nx=1
 xqr4    ref3 ref3 er4 gnd npn13G2 Nx=1
-xrr1    er1 gnd gnd rsil w=1u l=2.7u
-xrr2    er2 gnd gnd rsil w=1u l=2.7u
-xrr3    er3 gnd gnd rsil w=1u l=2.7u
-xrr4    er4 gnd gnd rsil w=1u l=2.7u
+* The replica sits at one Vbe and runs about 2 K cooler than the fingers.
+* Its ballast is trimmed from 27.7 ohm to 25.9 ohm to cancel that at tt.
+xrr1    er1 gnd gnd rsil w=1u l=2.44u
+xrr2    er2 gnd gnd rsil w=1u l=2.44u
+xrr3    er3 gnd gnd rsil w=1u l=2.44u
+xrr4    er4 gnd gnd rsil w=1u l=2.44u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
