@@ -10,9 +10,9 @@
 * All three devices share L and a 10 um finger, so the ratio is set by the
 * finger count alone (40 : 240 : 380). Moderate inversion keeps the saturation
 * voltage near 0.09 V, inside the headroom above the replica nodes at slow_cold.
-xmp0    iref iref vcc vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u  ps=824u
-xmp2    ref2 gate vcc vcc sg13_lv_pmos w=2400u l=0.5u ng=240 ad=720p  as=720p  pd=4944u ps=4944u
-xmp3    ref3 gate vcc vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u
+xmp0    iref iref vcc  vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u  ps=824u
+xmp2    ref2 iref head vcc sg13_lv_pmos w=2400u l=0.5u ng=240 ad=720p  as=720p  pd=4944u ps=4944u
+xmp3    ref3 iref head vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u
 
 * ------------------------------------------------------------------------------
 * Bypasses
@@ -27,14 +27,12 @@ xcref3  ref3 gnd  cap_cmim w=447u l=447u                        ; 300 pF, absorb
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-xmpi    pdb  pd   vcc vcc sg13_lv_pmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmni    pdb  pd   gnd gnd sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* The reference diode stays on in power-down, so its 250 pF bypass keeps V_SG
-* and wake-up only shares charge with the output gates. IREF is the host's
-* current in either state.
-xmps    gate pd   iref vcc sg13_lv_pmos w=200u l=0.13u ng=20 ad=60p as=60p pd=260u ps=260u
-xmpoff  gate pdb  vcc  vcc sg13_lv_pmos w=20u  l=0.13u ng=2  ad=6p  as=6p  pd=26u  ps=26u
+* The header cuts the output sources, so the reference diode and its 250 pF
+* bypass stay at V_SG in power-down and wake-up needs no recharge of the gate
+* line. IREF is the host's current in either state. 2.4 mm of width drops
+* about 10 mV at slow_cold.
+xmph    head pd   vcc  vcc sg13_lv_pmos w=2400u l=0.13u ng=120 ad=720p as=720p pd=4848u ps=4848u
 
 * ground the replica bases
 xmn2    ref2 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=14u
@@ -43,8 +41,8 @@ xmn3    ref3 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-cw_iref iref gnd 100f
-cw_gate gate gnd 200f
+cw_iref iref gnd 300f
+cw_head head gnd 200f
 cw_ref2 ref2 gnd 100f
 cw_ref3 ref3 gnd 100f
 .ends bias

@@ -65,3 +65,14 @@ collector voltage while the diode-connected replicas at one Vbe do not. The
 mirror PMOS at L = 0.5 um have an Early voltage of about 4 V at the 0.32 V
 they are left, so their share is about 0.04 dB. Both paths remain open
 against the 0.2 dB row at the corners.
+
+7 Slow runs at slow_hot
+=======================
+
+At slow_hot every bench ran ten to fifteen times slower than at tt with the
+same number of time points and Newton iterations, and the wake-up run did not
+finish in 30 minutes. The slowdown needed both hbt_wcs and 85 C together with
+HBT self-heating, and it came from the pivot search of ngspice's default
+Sparse 1.3 solver. The KLU solver, set for every run in the sign-off
+configuration, brought the 5 ns test run from 14 s back to 1.4 s, as fast as
+tt. The benches use no .noise analysis, which KLU does not support.
