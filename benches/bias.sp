@@ -7,7 +7,7 @@ rsrc    rfin  0     50
 rload   rfout 0     50
 
 .control
-save v(sup) v(vcc) v(xdut.ref2) v(xdut.ref3) v(iref) i(vsup)
+save v(sup) v(vcc) v(xdut.ref2) v(xdut.ref3) v(iref) v(xdut.xbias.head) v(xdut.xbias.head0) i(vsup)
 tran 10n 2u
 
 * ------------------------------------------------------------------------------
@@ -58,9 +58,10 @@ let replica2_ma = 1e3 * replica2
 let supply_ma = 1e3 * supply
 let ref3_v = v(xdut.ref3)[last]
 let ref2_v = v(xdut.ref2)[last]
-let vds3_v = v(vcc)[last] - v(xdut.ref3)[last]
-let vds2_v = v(vcc)[last] - v(xdut.ref2)[last]
-let vsg_v = v(vcc)[last] - v(iref)[last]
+let vds3_v = v(xdut.xbias.head)[last] - v(xdut.ref3)[last]
+let vds2_v = v(xdut.xbias.head)[last] - v(xdut.ref2)[last]
+let vsg_v = v(xdut.xbias.head0)[last] - v(iref)[last]
+let header_mv = 1e3 * (v(vcc)[last] - v(xdut.xbias.head)[last])
 
 echo "power_mw = $&power_mw"
 echo "ratio_error_pct = $&ratio_error_pct"
@@ -76,5 +77,6 @@ echo "ref2_v = $&ref2_v"
 echo "pmos3_vsd_v = $&vds3_v"
 echo "pmos2_vsd_v = $&vds2_v"
 echo "mirror_vsg_v = $&vsg_v"
+echo "header_drop_mv = $&header_mv"
 .endc
 .end

@@ -10,9 +10,9 @@
 * All three devices share L and a 10 um finger, so the ratio is set by the
 * finger count alone (40 : 240 : 380). Moderate inversion keeps the saturation
 * voltage near 0.09 V, inside the headroom above the replica nodes at slow_cold.
-xmp0    iref iref vcc  vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u  ps=824u
-xmp2    ref2 iref head vcc sg13_lv_pmos w=2400u l=0.5u ng=240 ad=720p  as=720p  pd=4944u ps=4944u
-xmp3    ref3 iref head vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u
+xmp0    iref iref head0 vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u  ps=824u
+xmp2    ref2 iref head  vcc sg13_lv_pmos w=2400u l=0.5u ng=240 ad=720p  as=720p  pd=4944u ps=4944u
+xmp3    ref3 iref head  vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u
 
 * ------------------------------------------------------------------------------
 * Bypasses
@@ -33,6 +33,10 @@ xcref3  ref3 gnd  cap_cmim w=447u l=447u                        ; 300 pF, absorb
 * line. IREF is the host's current in either state. 2.4 mm of width drops
 * about 10 mV at slow_cold.
 xmph    head pd   vcc  vcc sg13_lv_pmos w=2400u l=0.13u ng=120 ad=720p as=720p pd=4848u ps=4848u
+
+* always-on copy of the header at 1/15 of the width, so that the reference
+* diode loses the same drop and the ratio holds over corners
+xmph0   head0 gnd vcc  vcc sg13_lv_pmos w=160u  l=0.13u ng=8   ad=48p  as=48p  pd=328u  ps=328u
 
 * ground the replica bases
 xmn2    ref2 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=14u

@@ -52,21 +52,44 @@ the RF transients set method=trap.
 Capacitance from the IREF pin to ground shares charge with the 100 pF gate
 bypass on every supply step, so V_SG and both mirror currents move with the
 rail. The ripple bench at tt gave am_pp_db of 0.18 dB with 1 pF at the pin,
-0.30 dB with 5 pF and 0.43 dB with 10 pF. The pin table now limits the host
-capacitance to 1 pF, and every bench carries that 1 pF.
+0.30 dB with 5 pF and 0.43 dB with 10 pF, all with the first 100 pF gate
+bypass. The pin table now limits the host capacitance to 1 pF, every bench
+carries that 1 pF, and the bypass is 250 pF.
 
-6 Supply ripple through the mirror and self-heating
-===================================================
+6 Supply ripple through the mirror gate and the ref nodes
+========================================================
 
-With ideal current sources in place of the mirror outputs the ripple bench
-still read 0.14 dB, against 0.18 dB with the PMOS mirror. The rest follows
-the rail with the thermal time constant of the fingers, which heat with the
-collector voltage while the diode-connected replicas at one Vbe do not. The
-mirror PMOS at L = 0.5 um have an Early voltage of about 4 V at the 0.32 V
-they are left, so their share is about 0.04 dB. Both paths remain open
-against the 0.2 dB row at the corners.
+With the first bypasses (100 pF on the gate line and on each ref node) the
+ripple bench read 0.18 dB at tt and 0.23 dB at slow_cold. Runs on copies of
+the netlist split the paths. Ideal mirror currents with self-heating off
+still left 0.15 dB, all of it in spikes at the supply edges: the 2 pF
+interstage block and the drain junctions of the mirror PMOS put their charge
+on ref3 and ref2. With those spikes gone under larger ref bypasses, a slow
+square of about 0.13 dB remained, and a probe run showed V_SG stepping
+0.4 mV with every 30 mV edge. The overlap capacitance of the 6 mm of output
+PMOS and the host capacitance pull the gate line toward ground against its
+bypass. A longer mirror L (1 um) made no difference, and self-heating off
+took only 0.01 dB.
 
-7 Slow runs at slow_hot
+The ref3 bypass is now 300 pF, ref2 200 pF and the gate bypass 250 pF, which
+brought tt to 0.12 dB.
+
+7 Wake-up with a large gate bypass
+==================================
+
+With the gate line lifted to VCC in power-down, the 250 pF bypass had to be
+discharged by the 200 uA reference on every wake-up, and the settling time
+at tt rose from 0.37 us to 0.81 us. A PMOS pass switch between the reference
+diode and the output gates then kept the bypass charged, but at slow_cold it
+sat near threshold at 0.6 V, isolated the output gates from the bypass and
+raised the ripple there to 0.36 dB.
+
+The mirror outputs are now switched by a 2.4 mm PMOS header in their
+sources. The reference diode stays on with the host's current in power-down,
+so the gate line keeps its V_SG, and the header costs about 10 mV of
+headroom. Wake-up is 0.25 us and ripple 0.18 dB at slow_cold.
+
+8 Slow runs at slow_hot
 =======================
 
 At slow_hot every bench ran ten to fifteen times slower than at tt with the

@@ -78,15 +78,19 @@ The table below lists the findings of the plan review.
    * - R7
      - Supply steps reach V_SG through the mirror PMOS gate-drain overlap.
      - serious
-     - The gate line is bypassed to VCC with 100 pF, and IREF is 200 uA.
-     - ripple bench at tt: am_pp_db.
+     - The reference gate is bypassed to VCC with 250 pF, so 1.1 % of a
+       step reaches V_SG. The plan's 2 % still moved the output 0.1 dB. A
+       source header for power-down keeps that bypass charged, so wake-up
+       stays near 0.3 us.
+     - ripple bench at tt, then at every corner (am_pp_db).
    * - R8
      - The driver collector carries the ripple through a 10 pF DC block into
        a 42 ohm base node.
      - serious
-     - The DC block is 2 pF and part of the match, and the ref3 bypass of
-       100 pF holds the base node low at 20 MHz.
-     - ripple bench at tt: am_pp_db.
+     - The DC block is 2 pF and part of the match. The ref3 bypass is
+       300 pF and ref2 200 pF, because the block's charge on each supply
+       edge still moved a 100 pF ref3 by 0.6 mV.
+     - ripple bench at tt, then at every corner (am_pp_db).
    * - R9
      - One- and two-emitter replicas fail the 10 % mirror_ratio row.
      - serious
@@ -136,6 +140,82 @@ The table below lists the findings of the plan review.
      - The replica runs 2 to 3 K cooler than the fingers, which shifts the
        stage-3 ratio.
      - minor
-     - Not yet trimmed. The nominal stage-3 ratio error is printed on its
-       own (ratio3_error_pct).
-     - bias bench at tt.
+     - The QR3 ballast is trimmed from 27.7 ohm to 25.9 ohm, which brings
+       the nominal stage-3 ratio error from 2.2 % to 0.6 %.
+     - bias bench at tt (ratio3_error_pct).
+
+3 Second reading of the plan
+============================
+
+Two cases came from a second reading of the plan. Both held for the plan
+and were shown by the ripple bench on the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Each 1 ns supply edge pushes the charge of the 2 pF interstage block
+       into the stage-3 base, and an undefined envelope window could
+       average it away. With ideal mirror currents and no self-heating the
+       one-cycle envelope showed 0.07 dB spikes at every edge.
+     - serious
+     - am_pp_db is taken over one-carrier-cycle windows across two whole
+       ripple periods after 20 ns of settling, with the baseband
+       feedthrough of a run without carrier subtracted. The ref3 bypass is
+       300 pF and ref2 200 pF.
+     - ripple bench at every corner; tests/test_envelope.py::test_ripple_of_square_modulation
+       and test_ripple_baseline_removes_baseband.
+   * - S2
+     - Host capacitance on IREF shares charge with the gate bypass on each
+       rail step. With the first 100 pF bypass, 5 pF at the pin gave
+       0.30 dB and 10 pF gave 0.43 dB at tt.
+     - serious
+     - The pin table limits the host capacitance to 1 pF, every bench
+       carries 1 pF on IREF, and the gate bypass is 250 pF.
+     - ripple and wakeup benches at every corner (benches/harness.inc).
+
+4 Findings of the first circuit
+===============================
+
+The benches of the first circuit showed the cases below, which the plan did
+not foresee.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The 10 nH driver choke resonated with the interstage shunt near
+       0.75 GHz, with S21 of 21 dB there and mu_min of 0.984.
+     - serious
+     - A 15 ohm rsil feed resistor between VCC and the choke damps the tank
+       below the band, and the stage-3 base loading is 6.9 ohm.
+     - sparam bench at every corner (mu_min).
+   * - C2
+     - At slow_cold the mirror outputs sit at 0.17 V while the reference
+       diode sits at V_SG, so the output PMOS carry about 15 % less than
+       their ratio. A pass switch between the reference and the output
+       gates was too weak at that corner and raised the ripple to 0.36 dB.
+     - serious
+     - The pass switch is replaced by a 2.4 mm PMOS header in the output
+       sources. The ratio error is still open.
+     - bias bench at slow_cold (replica3_ma, replica2_ma); ripple bench at
+       slow_cold.
+   * - C3
+     - With hbt_wcs at 85 C every ngspice iteration took ten times longer
+       under the default Sparse 1.3 solver, and the wake-up run passed
+       30 minutes.
+     - minor
+     - Every run uses the KLU solver.
+     - signoff/rapier.toml ([spice] options); doc/bench_times.rst.
