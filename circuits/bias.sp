@@ -31,7 +31,7 @@ xcref3  ref3 gnd  cap_cmim w=447u l=447u                        ; 300 pF, absorb
 * The header cuts the output sources, so the reference diode and its 250 pF
 * bypass stay at V_SG in power-down and wake-up needs no recharge of the gate
 * line. IREF is the host's current in either state. 2.4 mm of width drops
-* about 10 mV at slow_cold.
+* about 4 mV at slow_cold.
 xmph    head pd   vcc  vcc sg13_lv_pmos w=2400u l=0.13u ng=120 ad=720p as=720p pd=4848u ps=4848u
 
 * always-on copy of the header at 1/15 of the width, so that the reference

@@ -7,11 +7,11 @@
 * ------------------------------------------------------------------------------
 * Input pad and match
 * ------------------------------------------------------------------------------
-* The base resistor from the bypassed ref2 node is also the 50 ohm shunt of
-* the input match, so no separate pad resistor is needed.
+* The base resistor from the bypassed ref2 node doubles as the shunt arm of
+* the input pad, and the series rsil sets the rest of the pad loss.
 xcin    in      pad     cap_cmim w=20u l=20u                   ; 0.6 pF, 108 ohm at 2.45 GHz
 xrpad   pad     base    gnd rsil w=2u l=2.5u                   ; 13 ohm series pad
-xrbias  ref2    base    gnd rppd w=2u l=0.44u                  ; 60 ohm shunt to AC ground
+xrbias  ref2    base    gnd rppd w=2u l=0.44u                  ; 92 ohm shunt to AC ground
 
 * ------------------------------------------------------------------------------
 * Stage 2, 20 emitters at 0.4 mA

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Base loading from ref3
 * ------------------------------------------------------------------------------
-* Eight 80 ohm resistors, one a row, load the base with 10 ohm into the
+* Eight 54 ohm resistors, one a row, load the base with 6.7 ohm into the
 * bypassed ref3 node. This sets the stage gain, keeps mu above 1 with the
 * tuned interstage and holds the Miller AM-PM down, and it carries the DC base
 * current of the fingers.

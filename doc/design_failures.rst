@@ -7,7 +7,10 @@ rapier-driver design failures
 ==============================
 
 Each section gives a failure that a bench showed in the first circuit, its
-cause and its fix. Figures come from the schematic at the typical corner.
+cause and its fix. Every figure comes from the schematic, in a run of
+`signoff sim signoff/rapier.toml BENCH --corner CORNER` at the typical corner
+unless another corner is named, or in ngspice runs of edited copies of such a
+run's netlist where the text says so.
 
 1 Gain peak and mu below 1 near 0.75 GHz
 ========================================
@@ -18,9 +21,9 @@ shunt capacitor, and the lumped coil has a Q well above 6 below the band, so
 the driver saw several hundred ohm. A 3 nH choke moved the peak to 1.15 GHz
 and gave an output reflection above 1 there.
 
-The 10 nH choke was kept and is now fed through a 15 ohm rsil resistor from
+The 10 nH choke was kept and is now fed through a 17 ohm rsil resistor from
 VCC, which loads the tank below the band and costs nothing at 2.45 GHz. The
-stage-3 base loading went from 10 ohm to 6.9 ohm. mu_min is now 1.0000006,
+stage-3 base loading went from 10 ohm to 6.7 ohm. mu_min is now 1.0000006,
 at 1 MHz.
 
 2 Driver margin below 6 dB
@@ -57,11 +60,11 @@ bypass. The pin table now limits the host capacitance to 1 pF, every bench
 carries that 1 pF, and the bypass is 250 pF.
 
 6 Supply ripple through the mirror gate and the ref nodes
-========================================================
+=========================================================
 
 With the first bypasses (100 pF on the gate line and on each ref node) the
-ripple bench read 0.18 dB at tt and 0.23 dB at slow_cold. Runs on copies of
-the netlist split the paths. Ideal mirror currents with self-heating off
+ripple bench read 0.18 dB at tt and 0.23 dB at slow_cold. Runs on edited
+copies of the tt netlist split the paths. Ideal mirror currents with self-heating off
 still left 0.15 dB, all of it in spikes at the supply edges: the 2 pF
 interstage block and the drain junctions of the mirror PMOS put their charge
 on ref3 and ref2. With those spikes gone under larger ref bypasses, a slow
@@ -86,8 +89,10 @@ raised the ripple there to 0.36 dB.
 
 The mirror outputs are now switched by a 2.4 mm PMOS header in their
 sources. The reference diode stays on with the host's current in power-down,
-so the gate line keeps its V_SG, and the header costs about 10 mV of
-headroom. Wake-up is 0.25 us and ripple 0.18 dB at slow_cold.
+so the gate line keeps its V_SG. The header drops 4 mV at slow_cold, and an
+always-on copy at 1/15 of its width in the reference source keeps the ratio.
+In the full sign-off run, wake-up at slow_cold is 0.24 us and the ripple
+there 0.18 dB.
 
 8 Slow runs at slow_hot
 =======================

@@ -44,7 +44,7 @@ The table below lists the findings of the plan review.
      - A tuned interstage onto stage 3 (K of 0.03 to 0.05) gives mu down to
        0.73 between 1.6 and 2.9 GHz.
      - serious
-     - The stage-3 base is loaded with 6.9 ohm (eight 55 ohm rsil resistors)
+     - The stage-3 base is loaded with 6.7 ohm (eight 54 ohm rsil resistors)
        into the bypassed ref3 node.
      - sparam bench at tt: mu_min, then at every corner.
    * - R3
@@ -57,7 +57,7 @@ The table below lists the findings of the plan review.
      - The gain depended on a stage-3 base resistance the plan never set.
      - serious
      - The base loading and the input pad are set values of the netlists
-       (6.9 ohm and a 13 ohm series pad with a 60 ohm shunt).
+       (6.7 ohm, and a 13 ohm series pad with a 92 ohm shunt).
      - sparam bench (s21_db) and function bench (gain_db) at tt, then at
        every corner.
    * - R5
@@ -120,7 +120,7 @@ The table below lists the findings of the plan review.
      - The collector peaks above the 1.6 V that the model card flags.
      - minor
      - vce_peak_v is printed at P1dB with vce_sweep_max_v beside it. The
-       fingers share one base node behind 6.9 ohm, far below the 9 kOhm at
+       fingers share one base node behind 6.7 ohm, far below the 9 kOhm at
        which the avalanche loop closes.
      - compression bench (vce_peak_v, vce_sweep_max_v).
    * - M5
@@ -199,8 +199,8 @@ not foresee.
      - The 10 nH driver choke resonated with the interstage shunt near
        0.75 GHz, with S21 of 21 dB there and mu_min of 0.984.
      - serious
-     - A 15 ohm rsil feed resistor between VCC and the choke damps the tank
-       below the band, and the stage-3 base loading is 6.9 ohm.
+     - A 17 ohm rsil feed resistor between VCC and the choke damps the tank
+       below the band, and the stage-3 base loading is 6.7 ohm.
      - sparam bench at every corner (mu_min).
    * - C2
      - At slow_cold the mirror outputs sit at 0.17 V while the reference
