@@ -12,9 +12,8 @@ rapier-driver bench times
 Each run is one ngspice process on one core, so its wall time is its CPU
 time. The times below are the span from the writing of a run's deck to its
 last output, read from the run folders of `signoff run signoff/rapier.toml`
-on the 8-core development machine with eight runs in parallel. The wake-up
-time was taken again from `signoff sim signoff/rapier.toml wakeup --corner tt`
-alone, after its step was relaxed. All runs are of the schematic.
+as `.ci/run` ran it on a clean clone on the 8-core development machine, with
+eight runs in parallel. All runs are of the schematic.
 
 2 Times
 =======
@@ -24,18 +23,18 @@ The table below compares each bench at tt with its budget.
 ============ ======= ====== =============== =====
 Bench        Budget  tt     slowest corner  runs
 ============ ======= ====== =============== =====
-function     0.5 min 10 s   12 s            5
+function     0.5 min 13 s   13 s            5
 sparam       0.5 min 1 s    2 s             5
 bias         0.5 min 1 s    1 s             11
 powerdown    0.5 min 1 s    1 s             5
-ripple       2.5 min 145 s  172 s           5
-compression  3 min   142 s  165 s           5
-wakeup       3 min   114 s  not yet timed   5
+ripple       2.5 min 143 s  144 s           5
+compression  3 min   150 s  162 s           5
+wakeup       3 min   95 s   121 s           5
 ============ ======= ====== =============== =====
 
-The whole run took 6 min 44 s of wall time and 46 CPU minutes before the
-wake-up change, which took about 11 CPU minutes off it. The bias bench runs
-ten fixed-seed mismatch samples beside its typical run.
+The whole of `.ci/run` took 5 min 39 s of wall time and 35 CPU minutes, of
+which the sign-off run took 290 s. The bias bench runs ten fixed-seed
+mismatch samples beside its typical run.
 
 3 Settings that set the times
 =============================

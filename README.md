@@ -43,12 +43,34 @@ circuit.
 
 ## 3 Results
 
-The table below gives the figures of the run `signoff run signoff/rapier.toml`
-on the schematic (no block is drawn yet), at the typical corner and as the
-worst of the five corners. Each figure comes from the schematic with estimated
-wire loads.
+The table below gives the figures of `signoff run signoff/rapier.toml`, as
+run by `.ci/run` on a clean clone, at the typical corner and as the worst of
+the five corners of the specification. Every figure comes from the schematic
+with estimated wire loads, because no block is drawn yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst | Worst at |
+|-----|-------|----|-------|----------|
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 23.68 dB | 20.33 dB | slow_hot |
+| Small-signal S21 at 2.45 GHz | at least 17 dB | 23.69 dB | 20.37 dB | slow_hot |
+| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.0000006 | 1.0000005 | fast_cold |
+| Output P1dB | at least 7 dBm | 10.55 dBm | 8.97 dBm | slow_hot |
+| PAE at P1dB | at least 12 % | 20.8 % | 17.2 % | slow_hot |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.98 deg | 2.62 deg | slow_hot |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.124 dB | 0.182 dB | slow_cold |
+| Wake-up to within 0.2 dB | at most 1 us | 0.234 us | 0.248 us | slow_hot |
+| Quiescent power | at most 65 mW (tt) | 48.5 mW | | |
+| Mirror ratio error, 10 fixed-seed samples | at most 10 % | 8.0 % | | tt sample 5 |
+| Model P1dB against transistors | at most 0.5 dB | not built | | |
+| Peak collector voltage at P1dB (reported) | none | 1.87 V | 2.16 V | fast_hot |
+| EVM, 64-QAM OFDM on the model (stretch) | at most 4.4 % | not built | | |
+| Power-down current at 85 C (stretch) | at most 1 uA | 0.22 uA | 1.14 uA | fast_cold, fast_hot |
+
+The compression bench also prints the figures that the design review asked
+for at tt: the peak collector voltage over the whole sweep is 2.86 V (3.68 V
+at fast_cold), and the driver reaches its own 1 dB compression 6.1 dB above
+its level at chain P1dB (4.6 dB at slow_hot). The bias bench gives the
+stage-3 ratio error at tt alone as 0.58 %, and at tt each mirror PMOS keeps
+0.32 V of source-drain voltage.
 
 Items still open, with their reasons, are listed in `signoff/pending`. The
 design review and its cover are in `doc/design_review.rst`, the failures met
