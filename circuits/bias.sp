@@ -8,8 +8,9 @@
 * PMOS mirror, 0.2 mA into 1.2 mA and 1.9 mA
 * ------------------------------------------------------------------------------
 * All three devices share L and a 10 um finger, so the ratio is set by the
-* finger count alone (40 : 240 : 380). Moderate inversion keeps the saturation
-* voltage near 0.09 V, inside the headroom above the replica nodes at slow_cold.
+* finger count alone (40 : 240 : 380). A W/L of 800 for each 0.2 mA puts them
+* at an inversion coefficient of 1.2 (206 nA a square at tt), where the
+* saturation voltage of about 0.09 V fits the headroom at slow_cold.
 xmp0    iref iref head0 vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u  ps=824u
 xmp2    ref2 iref head  vcc sg13_lv_pmos w=2400u l=0.5u ng=240 ad=720p  as=720p  pd=4944u ps=4944u
 xmp3    ref3 iref head  vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u

@@ -85,12 +85,13 @@ OUTPUT_EMITTERS      = 64
 OUTPUT_CURRENT       = 0.47e-3
 OUTPUT_DROP          = 0.013
 DRIVER_EMITTERS      = 20
-DRIVER_CURRENT       = 0.3e-3
+DRIVER_CURRENT       = 0.4e-3
 DRIVER_DROP          = 0.025
 QR3_EMITTERS         = 4
 QR2_EMITTERS         = 3
-MIRROR_BRANCHES      = (("ref", 0.2e-3), ("ref2", 0.9e-3), ("ref3", 1.9e-3))
-MIRROR_LENGTH_UM     = 1.0
+MIRROR_BRANCHES      = (("ref", 0.2e-3), ("ref2", 1.2e-3), ("ref3", 1.9e-3))
+MIRROR_LENGTH_UM     = 0.5
+MIRROR_ALTERNATIVE_UM = 1.0
 MIRROR_IC            = 1.0
 MIRROR_FINGER_UM     = 10.0
 VCC_SLOW_COLD        = 1.08
@@ -755,12 +756,13 @@ def report_mirror(printer, npn_slow):
     printer.title(f"6. PMOS mirror at IC {MIRROR_IC:g}")
     line("Rule: W/L = I / (IC x I_spec), with I_spec of that L at tt. Gate capacitance")
     line(f"is W*L*Cox (tt). Fingers are at most {MIRROR_FINGER_UM:g} um wide. L = {MIRROR_LENGTH_UM:g} um is used,")
-    line("because at fixed IC the area and gate capacitance grow as L^2. L = 2 um is")
+    line("because at fixed IC the area and gate capacitance grow as L^2. "
+         f"L = {MIRROR_ALTERNATIVE_UM:g} um is")
     line("listed for its higher V_A.")
     line()
     line(f"{'L':>4}{'branch':>8}{'I':>9}{'W/L':>8}{'W':>10}{'fingers':>9}{'W*L*Cox':>11}")
     line(f"{'um':>4}{'':>8}{'mA':>9}{'':>8}{'um':>10}{'':>9}{'pF':>11}")
-    for length in (1.0, 2.0):
+    for length in (MIRROR_LENGTH_UM, MIRROR_ALTERNATIVE_UM):
         table = pmos_table("tt", length)
         for branch, current in MIRROR_BRANCHES:
             width = pmos_width_for(current, length, MIRROR_IC, table)
@@ -772,7 +774,7 @@ def report_mirror(printer, npn_slow):
     line()
     line(f"{'L':>4}{'condition':>11}{'IC':>6}{'V_SG':>8}{'V_DS,sat':>10}{'2/(gm/ID)':>11}{'V_A':>7}")
     line(f"{'um':>4}{'':>11}{'':>6}{'V':>8}{'V':>10}{'V':>11}{'V':>7}")
-    for length in (1.0, 2.0):
+    for length in (MIRROR_LENGTH_UM, MIRROR_ALTERNATIVE_UM):
         density = MIRROR_IC * specific_current(pmos_table("tt", length))
         for name in ("tt", "slow_cold"):
             table = pmos_table(name, length)
