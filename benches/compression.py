@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, load, note
+from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, load, note, waves
 from rapier.compression import ampm, p1db, pae_percent, stepped_sweep
 from rapier.phasor import fundamental
 
@@ -16,14 +16,10 @@ LEAD = 2e-9
 
 
 def main():
-    plot = load("compression")
-    t = plot.vector("time").real
-    source = plot.vector("v(src)").real
-    output = plot.vector("v(rfout)").real
-    vcc = plot.vector("v(vcc)").real
-    supply = -plot.vector("i(vsup)").real
-    collector2 = plot.vector("v(xdut.c2)").real
-    collector3 = plot.vector("v(xdut.c3)").real
+    t, source, output, vcc, supply, collector2, collector3 = waves(
+        load("compression"), "v(src)", "v(rfout)", "v(vcc)", "i(vsup)",
+        "v(xdut.c2)", "v(xdut.c3)")
+    supply = -supply
 
     starts = LEAD + STEP_TIME * np.arange(STEPS)
     sweep = stepped_sweep(t, source, output, CARRIER_HZ, starts, STEP_TIME)
@@ -49,7 +45,7 @@ def main():
     pin_w = 1e-3 * 10 ** (point["pin_dbm"] / 10)
 
     # Driver collector level against the driver's own compression
-    driver = sweep_level(t, source, collector2, starts)
+    driver = sweep_level(t, collector2, starts)
     driver_gain = driver - pin
     driver_ref = np.mean(driver_gain[:3])
     driver_at_p1db = np.interp(point["pin_dbm"], pin, driver)
@@ -79,7 +75,7 @@ def main():
         note("driver_margin_db is a lower bound, taken at the top of the sweep")
 
 
-def sweep_level(t, source, node, starts):
+def sweep_level(t, node, starts):
     """Peak level of NODE in dBV for each step."""
     level = []
     for start in starts:

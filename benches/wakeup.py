@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from rapier.bench import CARRIER_HZ, figure, load
+from rapier.bench import CARRIER_HZ, figure, load, waves
 from rapier.envelope import gain_envelope, settle_time
 
 REFERENCE = (20e-9, 60e-9)
@@ -14,10 +14,7 @@ STOP = 1.36e-6
 
 
 def main():
-    plot = load("wakeup")
-    t = plot.vector("time").real
-    source = plot.vector("v(src)").real
-    output = plot.vector("v(rfout)").real
+    t, source, output = waves(load("wakeup"), "v(src)", "v(rfout)")
 
     t_mid, gain = gain_envelope(t, source, output, CARRIER_HZ, REFERENCE[0], STOP)
     before = (t_mid >= REFERENCE[0]) & (t_mid <= REFERENCE[1])

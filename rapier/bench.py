@@ -33,6 +33,11 @@ def load(name, plotname=None):
     return read_plot(run_dir() / f"{name}.raw", plotname)
 
 
+def waves(plot, *names):
+    """Time and the named real vectors of a transient plot."""
+    return (plot.vector("time").real,) + tuple(plot.vector(name).real for name in names)
+
+
 def figure(name, value, digits=4):
     """Print one figure in the form signoff reads."""
     if value is None or not math.isfinite(value):
