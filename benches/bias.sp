@@ -22,7 +22,7 @@ while k <= 64
 end
 let replica3 = 0
 let k = 1
-while k <= 4
+while k <= 8
   set n = "$&k"
   let replica3 = replica3 + @q.xdut.xout.xqr{$n}.qnpn13g2[ic]
   let k = k + 1
@@ -36,7 +36,7 @@ while k <= 20
 end
 let replica2 = 0
 let k = 1
-while k <= 3
+while k <= 6
   set n = "$&k"
   let replica2 = replica2 + @q.xdut.xdrv.xqr{$n}.qnpn13g2[ic]
   let k = k + 1
@@ -48,8 +48,8 @@ end
 let last = length(time) - 1
 let supply = -i(vsup)[last]
 let power_mw = 1e3 * supply * v(sup)[last]
-let error3 = 100 * abs((stage3 / replica3) / (64 / 4) - 1)
-let error2 = 100 * abs((stage2 / replica2) / (20 / 3) - 1)
+let error3 = 100 * abs((stage3 / replica3) / (64 / 8) - 1)
+let error2 = 100 * abs((stage2 / replica2) / (20 / 6) - 1)
 let ratio_error_pct = max(error3, error2)
 let stage3_ma = 1e3 * stage3
 let stage2_ma = 1e3 * stage2

@@ -5,15 +5,15 @@
 .subckt bias vcc gnd iref pd ref2 ref3
 
 * ------------------------------------------------------------------------------
-* PMOS mirror, 0.2 mA into 1.2 mA and 1.9 mA
+* PMOS mirror, 0.2 mA into 2.4 mA and 3.8 mA
 * ------------------------------------------------------------------------------
 * All three devices share L and a 10 um finger, so the ratio is set by the
-* finger count alone (40 : 240 : 380). A W/L of 800 for each 0.2 mA puts them
+* finger count alone (40 : 480 : 760). A W/L of 800 for each 0.2 mA puts them
 * at an inversion coefficient of 1.2 (206 nA a square at tt), where the
 * saturation voltage of about 0.09 V fits the headroom at slow_cold.
-xmp0    iref iref head0 vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u  ps=824u
-xmp2    ref2 iref head  vcc sg13_lv_pmos w=2400u l=0.5u ng=240 ad=720p  as=720p  pd=4944u ps=4944u
-xmp3    ref3 iref head  vcc sg13_lv_pmos w=3800u l=0.5u ng=380 ad=1140p as=1140p pd=7828u ps=7828u
+xmp0    iref iref head0 vcc sg13_lv_pmos w=400u  l=0.5u ng=40  ad=120p  as=120p  pd=824u   ps=824u
+xmp2    ref2 iref head  vcc sg13_lv_pmos w=4800u l=0.5u ng=480 ad=1440p as=1440p pd=9888u  ps=9888u
+xmp3    ref3 iref head  vcc sg13_lv_pmos w=7600u l=0.5u ng=760 ad=2280p as=2280p pd=15656u ps=15656u
 
 * ------------------------------------------------------------------------------
 * Bypasses
@@ -31,11 +31,11 @@ xcref3  ref3 gnd  cap_cmim w=447u l=447u                        ; 300 pF, absorb
 
 * The header cuts the output sources, so the reference diode and its 250 pF
 * bypass stay at V_SG in power-down and wake-up needs no recharge of the gate
-* line. IREF is the host's current in either state. 2.4 mm of width drops
+* line. IREF is the host's current in either state. 4.56 mm of width drops
 * about 4 mV at slow_cold.
-xmph    head pd   vcc  vcc sg13_lv_pmos w=2400u l=0.13u ng=120 ad=720p as=720p pd=4848u ps=4848u
+xmph    head pd   vcc  vcc sg13_lv_pmos w=4560u l=0.13u ng=228 ad=1368p as=1368p pd=9211u ps=9211u
 
-* always-on copy of the header at 1/15 of the width, so that the reference
+* always-on copy of the header at 1/28.5 of the width, so that the reference
 * diode loses the same drop and the ratio holds over corners
 xmph0   head0 gnd vcc  vcc sg13_lv_pmos w=160u  l=0.13u ng=8   ad=48p  as=48p  pd=328u  ps=328u
 

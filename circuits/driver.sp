@@ -62,14 +62,20 @@ xre19   e19 gnd gnd rsil w=0.5u l=3.24u
 xre20   e20 gnd gnd rsil w=0.5u l=3.24u
 
 * ------------------------------------------------------------------------------
-* Replica QR2, 3 emitters beside the stage
+* Replica QR2, 6 emitters beside the stage
 * ------------------------------------------------------------------------------
 xqr1    ref2 ref2 er1 gnd npn13G2 Nx=1
 xqr2    ref2 ref2 er2 gnd npn13G2 Nx=1
 xqr3    ref2 ref2 er3 gnd npn13G2 Nx=1
+xqr4    ref2 ref2 er4 gnd npn13G2 Nx=1
+xqr5    ref2 ref2 er5 gnd npn13G2 Nx=1
+xqr6    ref2 ref2 er6 gnd npn13G2 Nx=1
 xrr1    er1 gnd gnd rsil w=0.5u l=3.24u
 xrr2    er2 gnd gnd rsil w=0.5u l=3.24u
 xrr3    er3 gnd gnd rsil w=0.5u l=3.24u
+xrr4    er4 gnd gnd rsil w=0.5u l=3.24u
+xrr5    er5 gnd gnd rsil w=0.5u l=3.24u
+xrr6    er6 gnd gnd rsil w=0.5u l=3.24u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -21,7 +21,7 @@ xrb7    ref3 b3 gnd rsil w=1u l=6.5u
 xrb8    ref3 b3 gnd rsil w=1u l=6.5u
 
 * ------------------------------------------------------------------------------
-* Stage 3, 64 emitters at 0.47 mA
+* Stage 3, 64 emitters at 0.44 mA
 * ------------------------------------------------------------------------------
 xq1     c3 b3 e1   gnd npn13G2 Nx=1
 xq2     c3 b3 e2   gnd npn13G2 Nx=1
@@ -88,85 +88,97 @@ xq62    c3 b3 e62  gnd npn13G2 Nx=1
 xq63    c3 b3 e63  gnd npn13G2 Nx=1
 xq64    c3 b3 e64  gnd npn13G2 Nx=1
 
-* 27.7 ohm ballast drops 13 mV at 0.47 mA
-xre1    e1   gnd gnd rsil w=1u l=2.7u
-xre2    e2   gnd gnd rsil w=1u l=2.7u
-xre3    e3   gnd gnd rsil w=1u l=2.7u
-xre4    e4   gnd gnd rsil w=1u l=2.7u
-xre5    e5   gnd gnd rsil w=1u l=2.7u
-xre6    e6   gnd gnd rsil w=1u l=2.7u
-xre7    e7   gnd gnd rsil w=1u l=2.7u
-xre8    e8   gnd gnd rsil w=1u l=2.7u
-xre9    e9   gnd gnd rsil w=1u l=2.7u
-xre10   e10  gnd gnd rsil w=1u l=2.7u
-xre11   e11  gnd gnd rsil w=1u l=2.7u
-xre12   e12  gnd gnd rsil w=1u l=2.7u
-xre13   e13  gnd gnd rsil w=1u l=2.7u
-xre14   e14  gnd gnd rsil w=1u l=2.7u
-xre15   e15  gnd gnd rsil w=1u l=2.7u
-xre16   e16  gnd gnd rsil w=1u l=2.7u
-xre17   e17  gnd gnd rsil w=1u l=2.7u
-xre18   e18  gnd gnd rsil w=1u l=2.7u
-xre19   e19  gnd gnd rsil w=1u l=2.7u
-xre20   e20  gnd gnd rsil w=1u l=2.7u
-xre21   e21  gnd gnd rsil w=1u l=2.7u
-xre22   e22  gnd gnd rsil w=1u l=2.7u
-xre23   e23  gnd gnd rsil w=1u l=2.7u
-xre24   e24  gnd gnd rsil w=1u l=2.7u
-xre25   e25  gnd gnd rsil w=1u l=2.7u
-xre26   e26  gnd gnd rsil w=1u l=2.7u
-xre27   e27  gnd gnd rsil w=1u l=2.7u
-xre28   e28  gnd gnd rsil w=1u l=2.7u
-xre29   e29  gnd gnd rsil w=1u l=2.7u
-xre30   e30  gnd gnd rsil w=1u l=2.7u
-xre31   e31  gnd gnd rsil w=1u l=2.7u
-xre32   e32  gnd gnd rsil w=1u l=2.7u
-xre33   e33  gnd gnd rsil w=1u l=2.7u
-xre34   e34  gnd gnd rsil w=1u l=2.7u
-xre35   e35  gnd gnd rsil w=1u l=2.7u
-xre36   e36  gnd gnd rsil w=1u l=2.7u
-xre37   e37  gnd gnd rsil w=1u l=2.7u
-xre38   e38  gnd gnd rsil w=1u l=2.7u
-xre39   e39  gnd gnd rsil w=1u l=2.7u
-xre40   e40  gnd gnd rsil w=1u l=2.7u
-xre41   e41  gnd gnd rsil w=1u l=2.7u
-xre42   e42  gnd gnd rsil w=1u l=2.7u
-xre43   e43  gnd gnd rsil w=1u l=2.7u
-xre44   e44  gnd gnd rsil w=1u l=2.7u
-xre45   e45  gnd gnd rsil w=1u l=2.7u
-xre46   e46  gnd gnd rsil w=1u l=2.7u
-xre47   e47  gnd gnd rsil w=1u l=2.7u
-xre48   e48  gnd gnd rsil w=1u l=2.7u
-xre49   e49  gnd gnd rsil w=1u l=2.7u
-xre50   e50  gnd gnd rsil w=1u l=2.7u
-xre51   e51  gnd gnd rsil w=1u l=2.7u
-xre52   e52  gnd gnd rsil w=1u l=2.7u
-xre53   e53  gnd gnd rsil w=1u l=2.7u
-xre54   e54  gnd gnd rsil w=1u l=2.7u
-xre55   e55  gnd gnd rsil w=1u l=2.7u
-xre56   e56  gnd gnd rsil w=1u l=2.7u
-xre57   e57  gnd gnd rsil w=1u l=2.7u
-xre58   e58  gnd gnd rsil w=1u l=2.7u
-xre59   e59  gnd gnd rsil w=1u l=2.7u
-xre60   e60  gnd gnd rsil w=1u l=2.7u
-xre61   e61  gnd gnd rsil w=1u l=2.7u
-xre62   e62  gnd gnd rsil w=1u l=2.7u
-xre63   e63  gnd gnd rsil w=1u l=2.7u
-xre64   e64  gnd gnd rsil w=1u l=2.7u
+* 55 ohm ballast drops 24 mV at 0.44 mA. Half of that drop would do for
+* thermal balance, but the replica ratio needs the whole of it to relieve the
+* 10 % area mismatch of each instance (100 samples, worst 8.3 % at fast_hot).
+xre1    e1   gnd gnd rsil w=1u l=6.7u
+xre2    e2   gnd gnd rsil w=1u l=6.7u
+xre3    e3   gnd gnd rsil w=1u l=6.7u
+xre4    e4   gnd gnd rsil w=1u l=6.7u
+xre5    e5   gnd gnd rsil w=1u l=6.7u
+xre6    e6   gnd gnd rsil w=1u l=6.7u
+xre7    e7   gnd gnd rsil w=1u l=6.7u
+xre8    e8   gnd gnd rsil w=1u l=6.7u
+xre9    e9   gnd gnd rsil w=1u l=6.7u
+xre10   e10  gnd gnd rsil w=1u l=6.7u
+xre11   e11  gnd gnd rsil w=1u l=6.7u
+xre12   e12  gnd gnd rsil w=1u l=6.7u
+xre13   e13  gnd gnd rsil w=1u l=6.7u
+xre14   e14  gnd gnd rsil w=1u l=6.7u
+xre15   e15  gnd gnd rsil w=1u l=6.7u
+xre16   e16  gnd gnd rsil w=1u l=6.7u
+xre17   e17  gnd gnd rsil w=1u l=6.7u
+xre18   e18  gnd gnd rsil w=1u l=6.7u
+xre19   e19  gnd gnd rsil w=1u l=6.7u
+xre20   e20  gnd gnd rsil w=1u l=6.7u
+xre21   e21  gnd gnd rsil w=1u l=6.7u
+xre22   e22  gnd gnd rsil w=1u l=6.7u
+xre23   e23  gnd gnd rsil w=1u l=6.7u
+xre24   e24  gnd gnd rsil w=1u l=6.7u
+xre25   e25  gnd gnd rsil w=1u l=6.7u
+xre26   e26  gnd gnd rsil w=1u l=6.7u
+xre27   e27  gnd gnd rsil w=1u l=6.7u
+xre28   e28  gnd gnd rsil w=1u l=6.7u
+xre29   e29  gnd gnd rsil w=1u l=6.7u
+xre30   e30  gnd gnd rsil w=1u l=6.7u
+xre31   e31  gnd gnd rsil w=1u l=6.7u
+xre32   e32  gnd gnd rsil w=1u l=6.7u
+xre33   e33  gnd gnd rsil w=1u l=6.7u
+xre34   e34  gnd gnd rsil w=1u l=6.7u
+xre35   e35  gnd gnd rsil w=1u l=6.7u
+xre36   e36  gnd gnd rsil w=1u l=6.7u
+xre37   e37  gnd gnd rsil w=1u l=6.7u
+xre38   e38  gnd gnd rsil w=1u l=6.7u
+xre39   e39  gnd gnd rsil w=1u l=6.7u
+xre40   e40  gnd gnd rsil w=1u l=6.7u
+xre41   e41  gnd gnd rsil w=1u l=6.7u
+xre42   e42  gnd gnd rsil w=1u l=6.7u
+xre43   e43  gnd gnd rsil w=1u l=6.7u
+xre44   e44  gnd gnd rsil w=1u l=6.7u
+xre45   e45  gnd gnd rsil w=1u l=6.7u
+xre46   e46  gnd gnd rsil w=1u l=6.7u
+xre47   e47  gnd gnd rsil w=1u l=6.7u
+xre48   e48  gnd gnd rsil w=1u l=6.7u
+xre49   e49  gnd gnd rsil w=1u l=6.7u
+xre50   e50  gnd gnd rsil w=1u l=6.7u
+xre51   e51  gnd gnd rsil w=1u l=6.7u
+xre52   e52  gnd gnd rsil w=1u l=6.7u
+xre53   e53  gnd gnd rsil w=1u l=6.7u
+xre54   e54  gnd gnd rsil w=1u l=6.7u
+xre55   e55  gnd gnd rsil w=1u l=6.7u
+xre56   e56  gnd gnd rsil w=1u l=6.7u
+xre57   e57  gnd gnd rsil w=1u l=6.7u
+xre58   e58  gnd gnd rsil w=1u l=6.7u
+xre59   e59  gnd gnd rsil w=1u l=6.7u
+xre60   e60  gnd gnd rsil w=1u l=6.7u
+xre61   e61  gnd gnd rsil w=1u l=6.7u
+xre62   e62  gnd gnd rsil w=1u l=6.7u
+xre63   e63  gnd gnd rsil w=1u l=6.7u
+xre64   e64  gnd gnd rsil w=1u l=6.7u
 
 * ------------------------------------------------------------------------------
-* Replica QR3, 4 emitters at the array centre
+* Replica QR3, 8 emitters at the array centre
 * ------------------------------------------------------------------------------
 xqr1    ref3 ref3 er1 gnd npn13G2 Nx=1
 xqr2    ref3 ref3 er2 gnd npn13G2 Nx=1
 xqr3    ref3 ref3 er3 gnd npn13G2 Nx=1
 xqr4    ref3 ref3 er4 gnd npn13G2 Nx=1
-* The replica sits at one Vbe and runs about 2 K cooler than the fingers.
-* Its ballast is trimmed from 27.7 ohm to 25.9 ohm to cancel that at tt.
-xrr1    er1 gnd gnd rsil w=1u l=2.44u
-xrr2    er2 gnd gnd rsil w=1u l=2.44u
-xrr3    er3 gnd gnd rsil w=1u l=2.44u
-xrr4    er4 gnd gnd rsil w=1u l=2.44u
+xqr5    ref3 ref3 er5 gnd npn13G2 Nx=1
+xqr6    ref3 ref3 er6 gnd npn13G2 Nx=1
+xqr7    ref3 ref3 er7 gnd npn13G2 Nx=1
+xqr8    ref3 ref3 er8 gnd npn13G2 Nx=1
+
+* The replica sits at one Vbe and runs cooler than the fingers. Its ballast
+* is trimmed from 55 ohm to 52 ohm, which centres the ratio between tt and
+* fast_hot.
+xrr1    er1 gnd gnd rsil w=1u l=6.2u
+xrr2    er2 gnd gnd rsil w=1u l=6.2u
+xrr3    er3 gnd gnd rsil w=1u l=6.2u
+xrr4    er4 gnd gnd rsil w=1u l=6.2u
+xrr5    er5 gnd gnd rsil w=1u l=6.2u
+xrr6    er6 gnd gnd rsil w=1u l=6.2u
+xrr7    er7 gnd gnd rsil w=1u l=6.2u
+xrr8    er8 gnd gnd rsil w=1u l=6.2u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
