@@ -2,16 +2,20 @@
 * driver.sp    stage 2, degenerated common emitter and replica QR2
 * ------------------------------------------------------------------------------
 
+.include coil.sp
+
 .subckt driver in out ref2 gnd
 
 * ------------------------------------------------------------------------------
 * Input pad and match
 * ------------------------------------------------------------------------------
-* The base resistor from the bypassed ref2 node doubles as the shunt arm of
-* the input pad, and the series rsil sets the rest of the pad loss.
-xcin    in      pad     cap_cmim w=20u l=20u                   ; 0.6 pF, 108 ohm at 2.45 GHz
+* The base resistor from the bypassed ref2 node is the shunt arm of the input
+* pad. The coil beside it tunes out the base capacitance, and the series
+* capacitor then brings the pad and the base to 50 ohm.
+xcin    in      pad     cap_cmim w=37.3u l=37.3u               ; 2.09 pF series arm
 xrpad   pad     base    gnd rsil w=2u l=2.5u                   ; 13 ohm series pad
-xrbias  ref2    base    gnd rppd w=2u l=0.44u                  ; 92 ohm shunt to AC ground
+xrbias  ref2    base    gnd rppd w=2.16u l=0.5u                ; 92 ohm shunt to AC ground
+xlin    base    ref2    coil l=4.68n                           ; shunt arm to AC ground
 
 * ------------------------------------------------------------------------------
 * Stage 2, 20 emitters at 0.4 mA
