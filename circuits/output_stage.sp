@@ -21,7 +21,7 @@ xrb7    ref3 b3 gnd rsil w=1u l=6.5u
 xrb8    ref3 b3 gnd rsil w=1u l=6.5u
 
 * ------------------------------------------------------------------------------
-* Stage 3, 64 emitters at 0.44 mA
+* Stage 3, 64 emitters at 0.46 mA
 * ------------------------------------------------------------------------------
 xq1     c3 b3 e1   gnd npn13G2 Nx=1
 xq2     c3 b3 e2   gnd npn13G2 Nx=1
@@ -88,7 +88,7 @@ xq62    c3 b3 e62  gnd npn13G2 Nx=1
 xq63    c3 b3 e63  gnd npn13G2 Nx=1
 xq64    c3 b3 e64  gnd npn13G2 Nx=1
 
-* 55 ohm ballast drops 24 mV at 0.44 mA. Half of that drop would do for
+* 55 ohm ballast drops 25 mV at 0.46 mA. Half of that drop would do for
 * thermal balance, but the replica ratio needs the whole of it to relieve the
 * 10 % area mismatch of each instance (100 samples, worst 8.3 % at fast_hot).
 xre1    e1   gnd gnd rsil w=1u l=6.7u

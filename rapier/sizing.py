@@ -82,21 +82,21 @@ PMOS_COLUMNS = (
 # Bias plan
 EMITTER_MISMATCH_PCT = 10.0
 OUTPUT_EMITTERS      = 64
-OUTPUT_CURRENT       = 0.47e-3
-OUTPUT_DROP          = 0.013
+OUTPUT_CURRENT       = 0.455e-3
+OUTPUT_DROP          = 0.025
 DRIVER_EMITTERS      = 20
 DRIVER_CURRENT       = 0.4e-3
 DRIVER_DROP          = 0.025
-QR3_EMITTERS         = 4
-QR2_EMITTERS         = 3
-MIRROR_BRANCHES      = (("ref", 0.2e-3), ("ref2", 1.2e-3), ("ref3", 1.9e-3))
+QR3_EMITTERS         = 8
+QR2_EMITTERS         = 6
+MIRROR_BRANCHES      = (("ref", 0.2e-3), ("ref2", 2.4e-3), ("ref3", 3.8e-3))
 MIRROR_LENGTH_UM     = 0.5
 MIRROR_ALTERNATIVE_UM = 1.0
 MIRROR_IC            = 1.0
 MIRROR_FINGER_UM     = 10.0
 VCC_SLOW_COLD        = 1.08
 SUPPLY_RESISTANCE    = 0.5
-SUPPLY_CURRENT       = 0.040
+SUPPLY_CURRENT       = 0.043
 REPLICA_VCE          = 0.9
 
 
