@@ -2,43 +2,68 @@
 # Makefile    views, benches and tests of rapier-driver
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
 CONFIG  := signoff/rapier.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= function
 
-.PHONY: all views sizing tables bench test pytest signoff clean
+# Every recipe runs the project venv's Python, including the post scripts that
+# signoff starts as python3.
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all venv views sizing tables bench test pytest signoff mismatch clean
 
 all: views bench
+
+# ------------------------------------------------------------------------------
+# Project venv
+# ------------------------------------------------------------------------------
+# The stamp follows requirements.txt, so a changed pin rebuilds the venv.
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/stamp
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 views: sizing
 
-sizing:
+sizing: venv
 	$(PYTHON) -m rapier.sizing report
 
 # Rewrites the committed tables under sizing/tables from fresh ngspice runs
-tables:
+tables: venv
 	$(PYTHON) -m rapier.sizing tables
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-bench:
+bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# 100 fixed-seed mismatch samples of the bias bench, outside CI
+mismatch: venv
+	signoff sim $(CONFIG) bias --corner tt --samples 100
+	signoff sim $(CONFIG) bias --corner fast_hot --samples 100
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: venv
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
