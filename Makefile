@@ -14,7 +14,7 @@ PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views sizing tables bench test pytest signoff mismatch clean
+.PHONY: all venv views sizing tables bench test pytest signoff mismatch crossings clean
 
 all: views bench
 
@@ -51,6 +51,20 @@ bench: venv
 mismatch: venv
 	signoff sim $(CONFIG) bias --corner tt --samples 100
 	signoff sim $(CONFIG) bias --corner fast_hot --samples 100
+
+# Shortest bench of each block at the crossings of the specification ranges,
+# outside CI. Each log keeps the figures that doc/crossings.rst records.
+CROSSINGS        := slow_cold_high fast_hot_low slow_fast_rc fast_slow_rc
+CROSSING_BENCHES := function sparam bias ripple
+
+crossings: venv
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	        > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests
