@@ -74,12 +74,14 @@ xqr3    ref2 ref2 er3 gnd npn13G2 Nx=1
 xqr4    ref2 ref2 er4 gnd npn13G2 Nx=1
 xqr5    ref2 ref2 er5 gnd npn13G2 Nx=1
 xqr6    ref2 ref2 er6 gnd npn13G2 Nx=1
-xrr1    er1 gnd gnd rsil w=0.5u l=3.24u
-xrr2    er2 gnd gnd rsil w=0.5u l=3.24u
-xrr3    er3 gnd gnd rsil w=0.5u l=3.24u
-xrr4    er4 gnd gnd rsil w=0.5u l=3.24u
-xrr5    er5 gnd gnd rsil w=0.5u l=3.24u
-xrr6    er6 gnd gnd rsil w=0.5u l=3.24u
+* The replica degeneration is trimmed from 62.5 ohm to 59 ohm, which centres
+* the ratio between tt and fast_hot.
+xrr1    er1 gnd gnd rsil w=0.5u l=3.05u
+xrr2    er2 gnd gnd rsil w=0.5u l=3.05u
+xrr3    er3 gnd gnd rsil w=0.5u l=3.05u
+xrr4    er4 gnd gnd rsil w=0.5u l=3.05u
+xrr5    er5 gnd gnd rsil w=0.5u l=3.05u
+xrr6    er6 gnd gnd rsil w=0.5u l=3.05u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
