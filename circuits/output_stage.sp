@@ -180,11 +180,4 @@ xrr6    er6 gnd gnd rsil w=1u l=6.2u
 xrr7    er7 gnd gnd rsil w=1u l=6.2u
 xrr8    er8 gnd gnd rsil w=1u l=6.2u
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Removed once the core is drawn and extracted.
-cw_base b3   gnd 120f
-cw_coll c3   gnd 150f
-cw_ref  ref3 gnd 40f
 .ends output_stage
