@@ -2,10 +2,12 @@
 # Makefile    views, benches and tests of rapier-driver
 # ------------------------------------------------------------------------------
 
+PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/rapier.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= function
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 # Every recipe runs the project venv's Python, including the post scripts that
 # signoff starts as python3.
@@ -14,7 +16,7 @@ PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views sizing tables bench test pytest signoff mismatch crossings clean
+.PHONY: all venv views sizing tables layout lvs-klayout picture bench test pytest signoff mismatch crossings clean
 
 all: views bench
 
@@ -32,7 +34,7 @@ venv: $(VENV)/stamp
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
-views: sizing
+views: sizing layout
 
 sizing: venv
 	$(PYTHON) -m rapier.sizing report
@@ -40,6 +42,26 @@ sizing: venv
 # Rewrites the committed tables under sizing/tables from fresh ngspice runs
 tables: venv
 	$(PYTHON) -m rapier.sizing tables
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+layout: venv
+	$(PYTHON) layout/output_stage.py build/layout/output_stage.gds
+
+# The kit's script ends with status 0 on a mismatch, so its log is read.
+lvs-klayout: layout
+	$(PYTHON) layout/cdl.py circuits/output_stage.sp build/layout/output_stage.cdl
+	rm -rf build/lvs-klayout
+	$(PYTHON) $(KIT_LVS) --layout=build/layout/output_stage.gds \
+		--netlist=build/layout/output_stage.cdl --topcell=output_stage \
+		--run_dir=build/lvs-klayout > build/layout/lvs-klayout.log 2>&1
+	grep -q "Congratulations! Netlists match." build/lvs-klayout/output_stage.log
+	@echo "KLayout LVS of output_stage: netlists match"
+
+# Rewrites the committed picture of the core
+picture: layout
+	$(PYTHON) layout/picture.py build/layout/output_stage.gds doc/output_stage_layout.png
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -69,12 +91,12 @@ crossings: venv
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: pytest signoff
+test: pytest lvs-klayout signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
