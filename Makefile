@@ -2,7 +2,8 @@
 # Makefile    views, benches and tests of rapier-driver
 # ------------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
+
 CONFIG  := signoff/rapier.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
@@ -14,7 +15,6 @@ KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all venv views sizing tables layout lvs-klayout picture bench test pytest signoff mismatch crossings clean
 
