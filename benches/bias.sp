@@ -45,12 +45,15 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+* echo with $& rounds to six digits whatever numdgt says, so the figures go
+* out through print.
+set numdgt=10
 let last = length(time) - 1
 let supply = -i(vsup)[last]
 let power_mw = 1e3 * supply * v(sup)[last]
-let error3 = 100 * abs((stage3 / replica3) / (64 / 8) - 1)
-let error2 = 100 * abs((stage2 / replica2) / (20 / 6) - 1)
-let ratio_error_pct = max(error3, error2)
+let ratio3_error_pct = 100 * abs((stage3 / replica3) / (64 / 8) - 1)
+let ratio2_error_pct = 100 * abs((stage2 / replica2) / (20 / 6) - 1)
+let ratio_error_pct = max(ratio3_error_pct, ratio2_error_pct)
 let stage3_ma = 1e3 * stage3
 let stage2_ma = 1e3 * stage2
 let replica3_ma = 1e3 * replica3
@@ -58,25 +61,25 @@ let replica2_ma = 1e3 * replica2
 let supply_ma = 1e3 * supply
 let ref3_v = v(xdut.ref3)[last]
 let ref2_v = v(xdut.ref2)[last]
-let vds3_v = v(xdut.xbias.head)[last] - v(xdut.ref3)[last]
-let vds2_v = v(xdut.xbias.head)[last] - v(xdut.ref2)[last]
-let vsg_v = v(xdut.xbias.head0)[last] - v(iref)[last]
-let header_mv = 1e3 * (v(vcc)[last] - v(xdut.xbias.head)[last])
+let pmos3_vsd_v = v(xdut.xbias.head)[last] - v(xdut.ref3)[last]
+let pmos2_vsd_v = v(xdut.xbias.head)[last] - v(xdut.ref2)[last]
+let mirror_vsg_v = v(xdut.xbias.head0)[last] - v(iref)[last]
+let header_drop_mv = 1e3 * (v(vcc)[last] - v(xdut.xbias.head)[last])
 
-echo "power_mw = $&power_mw"
-echo "ratio_error_pct = $&ratio_error_pct"
-echo "ratio3_error_pct = $&error3"
-echo "ratio2_error_pct = $&error2"
-echo "supply_ma = $&supply_ma"
-echo "stage3_ma = $&stage3_ma"
-echo "replica3_ma = $&replica3_ma"
-echo "stage2_ma = $&stage2_ma"
-echo "replica2_ma = $&replica2_ma"
-echo "ref3_v = $&ref3_v"
-echo "ref2_v = $&ref2_v"
-echo "pmos3_vsd_v = $&vds3_v"
-echo "pmos2_vsd_v = $&vds2_v"
-echo "mirror_vsg_v = $&vsg_v"
-echo "header_drop_mv = $&header_mv"
+print power_mw
+print ratio_error_pct
+print ratio3_error_pct
+print ratio2_error_pct
+print supply_ma
+print stage3_ma
+print replica3_ma
+print stage2_ma
+print replica2_ma
+print ref3_v
+print ref2_v
+print pmos3_vsd_v
+print pmos2_vsd_v
+print mirror_vsg_v
+print header_drop_mv
 .endc
 .end

@@ -38,8 +38,10 @@ def waves(plot, *names):
     return (plot.vector("time").real,) + tuple(plot.vector(name).real for name in names)
 
 
-def figure(name, value, digits=4):
-    """Print one figure in the form signoff reads."""
+def figure(name, value, digits=7):
+    """Print one figure in the form signoff reads, to DIGITS significant digits."""
+    if digits < 7:
+        raise ValueError(f"figure {name} asks for {digits} digits, fewer than seven")
     if value is None or not math.isfinite(value):
         raise SystemExit(f"figure {name} has no finite value ({value})")
     print(f"{name} = {value:.{digits}g}")
