@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from rapier.raw import read_plot
+from rapier.raw import read_plot, read_raw
 
 CARRIER_HZ = 2.45e9
 
@@ -31,6 +31,11 @@ def run_dir():
 def load(name, plotname=None):
     """The plot that the deck wrote as NAME.raw in the run folder."""
     return read_plot(run_dir() / f"{name}.raw", plotname)
+
+
+def load_all(name):
+    """Every plot that the deck wrote into NAME.raw, in file order."""
+    return read_raw(run_dir() / f"{name}.raw")
 
 
 def waves(plot, *names):

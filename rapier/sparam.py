@@ -11,13 +11,46 @@ from rapier.raw import RawFileError
 S_NAMES = (("s_1_1", "s_1_2"),
            ("s_2_1", "s_2_2"))
 
+# Below this band both ports reflect almost fully and mu sits within 1e-6 of
+# 1, which says nothing of the margin.
+BAND_LOW_HZ  = 0.5e9
+BAND_HIGH_HZ = 10e9
+
 
 # ------------------------------------------------------------------------------
 # Network
 # ------------------------------------------------------------------------------
 
-def network_from_raw(plot, z0=50.0):
-    """Two-port skrf Network from an ngspice SP analysis plot."""
+def network_from_raw(*plots, z0=50.0):
+    """Two-port skrf Network from ngspice SP analysis plots, joined in order."""
+    if not plots:
+        raise ValueError("no SP analysis plot given")
+    frequencies = [_frequency(plot) for plot in plots]
+    frequency = np.concatenate(frequencies)
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency vector is not strictly increasing")
+
+    s = np.empty((len(frequency), 2, 2), dtype=np.complex128)
+    for row in range(2):
+        for column in range(2):
+            name = S_NAMES[row][column]
+            parts = []
+            for plot, points in zip(plots, frequencies):
+                part = np.asarray(plot.vector(name), dtype=np.complex128)
+                if part.shape != points.shape:
+                    raise RawFileError(f"vector '{name}' has {len(part)} points, "
+                                       f"frequency has {len(points)}")
+                parts.append(part)
+            s[:, row, column] = np.concatenate(parts)
+    if np.any(~np.isfinite(s)):
+        raise ValueError("S-parameters hold a non-finite value")
+
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                           s=s, z0=z0, name=plots[0].plotname)
+    return network
+
+
+def _frequency(plot):
     frequency = plot.vector("frequency")
     if np.iscomplexobj(frequency):
         if np.any(frequency.imag != 0):
@@ -26,23 +59,7 @@ def network_from_raw(plot, z0=50.0):
     frequency = np.asarray(frequency, dtype=np.float64)
     if len(frequency) < 1 or np.any(~np.isfinite(frequency)) or np.any(frequency <= 0):
         raise ValueError("frequency vector must be finite and positive")
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequency vector is not strictly increasing")
-
-    s = np.empty((len(frequency), 2, 2), dtype=np.complex128)
-    for row in range(2):
-        for column in range(2):
-            values = np.asarray(plot.vector(S_NAMES[row][column]), dtype=np.complex128)
-            if values.shape != frequency.shape:
-                raise RawFileError(f"vector '{S_NAMES[row][column]}' has "
-                                   f"{len(values)} points, frequency has {len(frequency)}")
-            s[:, row, column] = values
-    if np.any(~np.isfinite(s)):
-        raise ValueError("S-parameters hold a non-finite value")
-
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
-                           s=s, z0=z0, name=plot.plotname)
-    return network
+    return frequency
 
 
 def _band(network, f_min, f_max):
@@ -104,6 +121,11 @@ def _minimum(values, network, f_min, f_max):
 def mu_min(network, f_min=None, f_max=None):
     """Smallest mu over the band and the frequency where it occurs."""
     return _minimum(mu(network), network, f_min, f_max)
+
+
+def mu_band_min(network, f_min=BAND_LOW_HZ, f_max=BAND_HIGH_HZ):
+    """Smallest mu between 0.5 and 10 GHz and the frequency where it occurs."""
+    return mu_min(network, f_min, f_max)
 
 
 def mu_prime_min(network, f_min=None, f_max=None):

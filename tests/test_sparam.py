@@ -10,7 +10,8 @@ import pytest
 import skrf
 
 from rapier.raw import Plot, RawFileError, read_plot
-from rapier.sparam import mu, mu_min, mu_prime, mu_prime_min, network_from_raw, s_db_at
+from rapier.sparam import (mu, mu_band_min, mu_min, mu_prime, mu_prime_min, network_from_raw,
+                           s_db_at)
 
 
 def two_port(frequencies, s11, s12, s21, s22):
@@ -19,10 +20,10 @@ def two_port(frequencies, s11, s12, s21, s22):
     return skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="Hz"), s=s, z0=50)
 
 
-def sp_plot(frequencies, names=("s_1_1", "s_1_2", "s_2_1", "s_2_2")):
+def sp_plot(frequencies, names=("s_1_1", "s_1_2", "s_2_1", "s_2_2"), offset=0.0):
     data = {"frequency": np.asarray(frequencies, dtype=np.complex128)}
     for index, name in enumerate(names):
-        data[name] = np.full(len(frequencies), 0.1 * (index + 1) + 0.05j)
+        data[name] = np.full(len(frequencies), 0.1 * (index + 1) + offset + 0.05j)
     return Plot(title="sp", plotname="SP Analysis", flags="complex",
                 names=list(data), data=data)
 
@@ -53,6 +54,22 @@ def test_plot_order_and_missing_vector():
         network_from_raw(sp_plot([1e9, 2e9], names=("s_1_1", "s_1_2", "s_2_1")))
     with pytest.raises(ValueError):
         network_from_raw(sp_plot([2e9, 1e9]))
+
+
+def test_plots_join_in_frequency():
+    # The decade sweep and the lone 30 GHz point come as two plots
+    network = network_from_raw(sp_plot([1e9, 2e9]), sp_plot([3e9], offset=0.01))
+    np.testing.assert_allclose(network.f, [1e9, 2e9, 3e9], rtol=1e-12)
+    assert network.s[1, 1, 0] == pytest.approx(0.3 + 0.05j)
+    assert network.s[2, 1, 0] == pytest.approx(0.31 + 0.05j)
+    with pytest.raises(ValueError):
+        network_from_raw(sp_plot([1e9, 2e9]), sp_plot([2e9]))
+    with pytest.raises(ValueError):
+        network_from_raw(sp_plot([3e9]), sp_plot([1e9, 2e9]))
+    with pytest.raises(RawFileError, match="s_2_2"):
+        network_from_raw(sp_plot([1e9, 2e9]), sp_plot([3e9], names=("s_1_1", "s_1_2", "s_2_1")))
+    with pytest.raises(ValueError):
+        network_from_raw()
 
 
 # ------------------------------------------------------------------------------
@@ -106,12 +123,33 @@ def test_mu_agrees_with_rollet():
     assert 0 < rollet.sum() < count
 
 
+def test_band_minimum_differs_from_sweep_minimum():
+    # With S12 = 0, mu = 1 / |S22|. Near-total reflection at 1 MHz gives the
+    # lowest mu of the sweep, while 0.4 GHz and 12 GHz lie outside the band.
+    frequencies = [1e6, 0.4e9, 0.5e9, 2.8e9, 10e9, 12e9, 30e9]
+    s22 = [0.99, 0.8, 0.5, 0.4j, 2 / 3, 0.9, 0.5]
+    s12 = [0.0, 0.0, 0.0, 0.1, 0.0, 0.0, 0.0]
+    network = two_port(frequencies, 0.6, s12, 2.0, s22)
+    hand = 0.64 / (math.sqrt(0.079936) + 0.2)
+
+    assert mu_min(network) == pytest.approx((1 / 0.99, 1e6), abs=1e-9)
+    value, frequency = mu_band_min(network)
+    assert value == pytest.approx(hand, abs=1e-9)
+    assert frequency == 2.8e9
+
+    # The band edges count, a point just outside does not
+    network = two_port(frequencies, 0.6, 0.0, 2.0, [0.99, 0.95, 0.7, 0.5, 0.75, 0.99, 0.5])
+    assert mu_band_min(network) == pytest.approx((1 / 0.75, 10e9), abs=1e-9)
+
+
 def test_band_outside_data():
     network = two_port([1e9, 2e9], 0.6, 0.1, 2.0, 0.4j)
     with pytest.raises(ValueError):
         mu_min(network, f_min=0.5e9)
     with pytest.raises(ValueError):
         mu_min(network, f_min=1.2e9, f_max=1.8e9)
+    with pytest.raises(ValueError):
+        mu_band_min(two_port([1e9, 2e9, 5e9], 0.6, 0.1, 2.0, 0.4j))
 
 
 # ------------------------------------------------------------------------------
