@@ -1,4 +1,4 @@
-* bias    quiescent currents, mirror ratios and replica headroom
+* bias    quiescent currents, mirror ratios, replica headroom and IREF compliance
 .include benches/harness.inc
 
 vsup    sup   0     {vdd}
@@ -8,6 +8,7 @@ rload   rfout 0     50
 
 .control
 save v(sup) v(vcc) v(xdut.ref2) v(xdut.ref3) v(iref) v(xdut.xbias.head) v(xdut.xbias.head0) i(vsup)
++ i(viref) @n.xdut.xbias.xmp0.nsg13_lv_pmos[ids]
 tran 10n 2u
 
 * ------------------------------------------------------------------------------
@@ -65,6 +66,9 @@ let pmos3_vsd_v = v(xdut.xbias.head)[last] - v(xdut.ref3)[last]
 let pmos2_vsd_v = v(xdut.xbias.head)[last] - v(xdut.ref2)[last]
 let mirror_vsg_v = v(xdut.xbias.head0)[last] - v(iref)[last]
 let header_drop_mv = 1e3 * (v(vcc)[last] - v(xdut.xbias.head)[last])
+let iref_pin_v = v(iref)[last]
+let iref_pin_ua = 1e6 * i(viref)[last]
+let iref_device_ua = 1e6 * @n.xdut.xbias.xmp0.nsg13_lv_pmos[ids][last]
 
 print power_mw
 print ratio_error_pct
@@ -81,5 +85,8 @@ print pmos3_vsd_v
 print pmos2_vsd_v
 print mirror_vsg_v
 print header_drop_mv
+print iref_pin_v
+print iref_pin_ua
+print iref_device_ua
 .endc
 .end
