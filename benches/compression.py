@@ -6,7 +6,7 @@
 import numpy as np
 
 from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, load, note, waves
-from rapier.compression import ampm, p1db, pae_percent, stepped_sweep
+from rapier.compression import ampm, at_input, p1db, pae_percent, step_peaks, stepped_sweep
 from rapier.phasor import fundamental
 
 FIRST_DBM = -55.0
@@ -14,12 +14,19 @@ STEPS = 56
 STEP_TIME = 8e-9
 LEAD = 2e-9
 
+# The peaks of an OFDM record 6 dB below P1dB reach about 3 dB above it
+OVERDRIVE_DB = 3.0
+
 
 def main():
-    t, source, output, vcc, supply, collector2, collector3 = waves(
+    t, source, output, vcc, supply, collector2, collector3, base3, emitter3 = waves(
         load("compression"), "v(src)", "v(rfout)", "v(vcc)", "i(vsup)",
-        "v(xdut.c2)", "v(xdut.c3)")
+        "v(xdut.c2)", "v(xdut.c3)", "v(xdut.b3)", "v(xdut.xout.e1)")
     supply = -supply
+
+    # Stage 3 seen by finger 1, whose ballast lifts the emitter
+    vce = collector3 - emitter3
+    vcb = collector3 - base3
 
     starts = LEAD + STEP_TIME * np.arange(STEPS)
     sweep = stepped_sweep(t, source, output, CARRIER_HZ, starts, STEP_TIME)
@@ -51,15 +58,20 @@ def main():
     driver_at_p1db = np.interp(point["pin_dbm"], pin, driver)
     squeezed = np.nonzero(driver_gain <= driver_ref - 1.0)[0]
 
-    # Peak collector voltage in the step that brackets P1dB, and over the sweep
-    step = (t >= starts[index]) & (t <= starts[index] + STEP_TIME)
-    vce_at_p1db = collector3[step].max()
+    # Peak stage-3 voltages at P1dB and at the overdrive above it
+    vce_peaks = step_peaks(t, vce, starts, STEP_TIME)
+    vcb_peaks = step_peaks(t, vcb, starts, STEP_TIME)
+    overdrive = point["pin_dbm"] + OVERDRIVE_DB
 
     figure("p1db_dbm", point["pout_dbm"])
     figure("pae_pct", pae_percent(pout_w, pin_w, pdc_at))
     figure("ampm_deg", ampm(pin, pout, sweep["phase_deg"], point["pout_dbm"]))
-    figure("vce_peak_v", vce_at_p1db)
-    figure("vce_sweep_max_v", collector3.max())
+    figure("vce_peak_v", at_input(pin, vce_peaks, point["pin_dbm"]))
+    figure("vcb_peak_v", at_input(pin, vcb_peaks, point["pin_dbm"]))
+    figure("vce_peak_3db_v", at_input(pin, vce_peaks, overdrive))
+    figure("vcb_peak_3db_v", at_input(pin, vcb_peaks, overdrive))
+    figure("vce_sweep_max_v", vce.max())
+    figure("vcb_sweep_max_v", vcb.max())
     figure("gain_small_db", point["small_signal_gain_db"])
     figure("pin_p1db_dbm", point["pin_dbm"])
     figure("pdc_p1db_mw", 1e3 * pdc_at)

@@ -5,7 +5,7 @@
 
 import numpy as np
 
-from rapier.phasor import dbm_from_peak, fundamental
+from rapier.phasor import as_waveform, dbm_from_peak, fundamental
 
 
 class NoCompressionError(ValueError):
@@ -74,6 +74,26 @@ def stepped_sweep(t, v_in, v_out, frequency, step_starts, step_length,
     }
 
 
+def step_peaks(t, v, step_starts, step_length, settle_fraction=0.5):
+    """Largest value of V in the settled part of each step, end excluded."""
+    if not 0.0 <= settle_fraction < 1.0:
+        raise ValueError(f"settle fraction must lie in [0, 1), got {settle_fraction}")
+    t, v = as_waveform(t, v)
+    slack = 1e-9 * (t[-1] - t[0])
+    peaks = []
+    for start in np.atleast_1d(np.asarray(step_starts, dtype=np.float64)):
+        low = start + settle_fraction * step_length
+        high = start + step_length
+        if low < t[0] - slack or high > t[-1] + slack:
+            raise ValueError(f"step [{start:.6g}, {high:.6g}] s lies outside the data "
+                             f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+        inside = (t >= low) & (t < high)
+        if not np.any(inside):
+            raise ValueError(f"no time point in the step from {start:.6g} s")
+        peaks.append(v[inside].max())
+    return np.array(peaks)
+
+
 # ------------------------------------------------------------------------------
 # Compression point
 # ------------------------------------------------------------------------------
@@ -116,6 +136,15 @@ def level_below(pin_dbm, pout_dbm, target_pout_dbm):
         return float(pin[0])
     return float(_between(pin[index - 1], pin[index], pout[index - 1], pout[index],
                           target_pout_dbm))
+
+
+def at_input(pin_dbm, values, level_dbm):
+    """A per-step value interpolated at an input level inside the sweep."""
+    pin, values = _sweep(pin_dbm, values)
+    if not pin[0] <= level_dbm <= pin[-1]:
+        raise OutsideSweepError(f"input {level_dbm:.2f} dBm lies outside the sweep "
+                                f"[{pin[0]:.2f}, {pin[-1]:.2f}] dBm")
+    return float(np.interp(level_dbm, pin, values))
 
 
 # ------------------------------------------------------------------------------

@@ -8,8 +8,9 @@ import math
 import numpy as np
 import pytest
 
-from rapier.compression import (NoCompressionError, OutsideSweepError, ampm,
-                                level_below, p1db, pae_percent, stepped_sweep)
+from rapier.compression import (NoCompressionError, OutsideSweepError, ampm, at_input,
+                                level_below, p1db, pae_percent, step_peaks,
+                                stepped_sweep)
 from rapier.phasor import peak_from_dbm
 
 GAIN_DB    = 15.0
@@ -155,3 +156,40 @@ def test_stepped_sweep_levels_and_phase():
 
     # -170 deg unwraps to 190 deg after 170 deg
     np.testing.assert_allclose(result["phase_deg"], [10.0, 170.0, 190.0], atol=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Peak voltages
+# ------------------------------------------------------------------------------
+
+def test_step_peaks_skip_the_settling_part():
+    # A collector at 1.2 V swinging 0.3, 0.6 and 0.9 V, with a 3 V spike in the
+    # first half of the last step
+    frequency = 1e9
+    step = 20e-9
+    t = np.linspace(0.0, 3 * step, 3 * 20 * 100 + 1)
+    swing = np.array([0.3, 0.6, 0.9])[np.clip((t // step).astype(int), 0, 2)]
+    v = 1.2 + swing * np.cos(2 * np.pi * frequency * t)
+    v[np.argmin(np.abs(t - 2.2 * step))] = 3.0
+    peaks = step_peaks(t, v, [0.0, step, 2 * step], step)
+    np.testing.assert_allclose(peaks, [1.5, 1.8, 2.1], atol=1e-9)
+    assert step_peaks(t, v, [2 * step], step, settle_fraction=0.0)[0] == 3.0
+    with pytest.raises(ValueError):
+        step_peaks(t, v, [2.5 * step], step)
+
+
+def test_value_at_an_input_level():
+    pin = np.array([-3.0, -2.0, -1.0, 0.0])
+    peaks = np.array([1.6, 1.8, 2.1, 2.3])
+    assert at_input(pin, peaks, -1.5) == pytest.approx(1.95, abs=1e-12)
+    assert at_input(pin, peaks, 0.0) == pytest.approx(2.3, abs=1e-12)
+    assert at_input(pin, peaks[::-1], -1.5) == pytest.approx(1.95, abs=1e-12)
+
+
+def test_overdrive_above_the_sweep_is_an_error():
+    # P1dB at -2.4 dBm in, so 3 dB above it lies past the 0 dBm top
+    pin = np.arange(-10.0, 0.5, 1.0)
+    with pytest.raises(OutsideSweepError):
+        at_input(pin, np.ones_like(pin), -2.4 + 3.0)
+    with pytest.raises(OutsideSweepError):
+        at_input(pin, np.ones_like(pin), -10.5)
