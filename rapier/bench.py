@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from rapier.raw import read_plot
+from rapier.raw import read_plot, read_raw
 
 CARRIER_HZ = 2.45e9
 
@@ -33,13 +33,20 @@ def load(name, plotname=None):
     return read_plot(run_dir() / f"{name}.raw", plotname)
 
 
+def load_all(name):
+    """Every plot that the deck wrote into NAME.raw, in file order."""
+    return read_raw(run_dir() / f"{name}.raw")
+
+
 def waves(plot, *names):
     """Time and the named real vectors of a transient plot."""
     return (plot.vector("time").real,) + tuple(plot.vector(name).real for name in names)
 
 
-def figure(name, value, digits=4):
-    """Print one figure in the form signoff reads."""
+def figure(name, value, digits=7):
+    """Print one figure in the form signoff reads, to DIGITS significant digits."""
+    if digits < 7:
+        raise ValueError(f"figure {name} asks for {digits} digits, fewer than seven")
     if value is None or not math.isfinite(value):
         raise SystemExit(f"figure {name} has no finite value ({value})")
     print(f"{name} = {value:.{digits}g}")
