@@ -6,28 +6,33 @@ vpd     pdsrc 0     0
 rsrc    rfin  0     50
 rload   rfout 0     50
 
+* The drawn core has no device names to probe, so the stage-3 currents come
+* from its ports. This copy of one base resistor gives the rsil value of the
+* corner, from which the base current follows.
+vsense  sense 0     0.1
+xrsense sense 0     0 rsil w=1u l=6.5u
+
 .control
 save v(sup) v(vcc) v(xdut.ref2) v(xdut.ref3) v(iref) v(xdut.xbias.head) v(xdut.xbias.head0) i(vsup)
-+ i(viref) @n.xdut.xbias.xmp0.nsg13_lv_pmos[ids]
++ i(viref) @n.xdut.xbias.xmp0.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]
++ v(xdut.b3) v(xdut.c3) i(vsense) i(l.xdut.xnet.xchoke3.lwind) @r.xdut.xnet.xchoke3.rloss[i]
 tran 10n 2u
 
 * ------------------------------------------------------------------------------
-* Collector currents at the end of the run
+* Stage 3 and QR3 at the end of the run
 * ------------------------------------------------------------------------------
-let stage3 = 0
-let k = 1
-while k <= 64
-  set n = "$&k"
-  let stage3 = stage3 + @q.xdut.xout.xq{$n}.qnpn13g2[ic]
-  let k = k + 1
-end
-let replica3 = 0
-let k = 1
-while k <= 8
-  set n = "$&k"
-  let replica3 = replica3 + @q.xdut.xout.xqr{$n}.qnpn13g2[ic]
-  let k = k + 1
-end
+* Emitter currents: the stage takes its collector current through choke 3
+* and its base current through the eight base resistors, and QR3 takes the
+* rest of the ref3 mirror output.
+let last = length(time) - 1
+let base3 = 8 * (v(xdut.ref3)[last] - v(xdut.b3)[last]) * (-i(vsense)[last]) / 0.1
+let collector3 = i(l.xdut.xnet.xchoke3.lwind)[last] + @r.xdut.xnet.xchoke3.rloss[i][last]
+let stage3 = collector3 + base3
+let replica3 = @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids][last] - base3
+
+* ------------------------------------------------------------------------------
+* Driver collector currents
+* ------------------------------------------------------------------------------
 let stage2 = 0
 let k = 1
 while k <= 20
@@ -49,7 +54,6 @@ end
 * echo with $& rounds to six digits whatever numdgt says, so the figures go
 * out through print.
 set numdgt=10
-let last = length(time) - 1
 let supply = -i(vsup)[last]
 let power_mw = 1e3 * supply * v(sup)[last]
 let ratio3_error_pct = 100 * abs((stage3 / replica3) / (64 / 8) - 1)
@@ -59,6 +63,7 @@ let stage3_ma = 1e3 * stage3
 let stage2_ma = 1e3 * stage2
 let replica3_ma = 1e3 * replica3
 let replica2_ma = 1e3 * replica2
+let base3_ua = 1e6 * base3
 let supply_ma = 1e3 * supply
 let ref3_v = v(xdut.ref3)[last]
 let ref2_v = v(xdut.ref2)[last]
@@ -77,6 +82,7 @@ print ratio2_error_pct
 print supply_ma
 print stage3_ma
 print replica3_ma
+print base3_ua
 print stage2_ma
 print replica2_ma
 print ref3_v
