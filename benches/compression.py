@@ -19,13 +19,15 @@ OVERDRIVE_DB = 3.0
 
 
 def main():
-    t, source, output, vcc, supply, collector2, collector3, base3, emitter3 = waves(
+    t, source, output, vcc, supply, collector2, collector3, base3 = waves(
         load("compression"), "v(src)", "v(rfout)", "v(vcc)", "i(vsup)",
-        "v(xdut.c2)", "v(xdut.c3)", "v(xdut.b3)", "v(xdut.xout.e1)")
+        "v(xdut.c2)", "v(xdut.c3)", "v(xdut.b3)")
     supply = -supply
 
-    # Stage 3 seen by finger 1, whose ballast lifts the emitter
-    vce = collector3 - emitter3
+    # Vce is taken to ground, because the drawn core has no emitter net to
+    # probe. The collector peaks where the finger current is least, so the
+    # ballast lifts the emitter by under 10 mV there and the figure errs high.
+    vce = collector3
     vcb = collector3 - base3
 
     starts = LEAD + STEP_TIME * np.arange(STEPS)

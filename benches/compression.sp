@@ -18,9 +18,9 @@ brf     src   0     v = 2*sqrt(2*50*pow(10, (first_dbm + max(0, floor((time - le
 .option method=trap
 
 .control
-save v(src) v(rfout) v(vcc) i(vsup) v(xdut.c2) v(xdut.c3) v(xdut.b3) v(xdut.xout.e1)
+save v(src) v(rfout) v(vcc) i(vsup) v(xdut.c2) v(xdut.c3) v(xdut.b3)
 tran 10p 450n 0 10p
 write compression.raw v(src) v(rfout) v(vcc) i(vsup) v(xdut.c2) v(xdut.c3)
-+ v(xdut.b3) v(xdut.xout.e1)
++ v(xdut.b3)
 .endc
 .end
