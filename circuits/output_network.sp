@@ -10,7 +10,7 @@
 * Collector feeds
 * ------------------------------------------------------------------------------
 xchoke2 feed c2   coil l=10n                                    ; driver feed, 980 ohm parallel loss at 2.45 GHz
-xrfeed  vcc  feed gnd rsil w=2u l=3.6u                          ; 17 ohm, damps the choke below the band
+xrfeed  vcc  feed gnd rsil w=4u l=3.6u                          ; 8.5 ohm, damps the choke below the band
 xchoke3 vcc  c3   coil l=4n                                     ; 30 mA drops 18 mV in 0.6 ohm
 
 * ------------------------------------------------------------------------------
