@@ -18,18 +18,21 @@ xmp3    ref3 iref head  vcc sg13_lv_pmos w=7600u l=0.5u ng=760 ad=2280p as=2280p
 * ------------------------------------------------------------------------------
 * Bypasses
 * ------------------------------------------------------------------------------
-* The reference gate is bypassed to VCC, not to ground, so that V_SG holds
-* still when the shared rail steps. The overlap of the output devices and the
-* host capacitance on IREF pull against it, so it is large.
-xcgate  iref vcc  cap_cmim w=408u l=408u                        ; 250 pF, 1.1 % of a rail step reaches V_SG
-xcref2  ref2 gnd  cap_cmim w=365u l=365u                        ; 200 pF
-xcref3  ref3 gnd  cap_cmim w=447u l=447u                        ; 300 pF, absorbs the interstage block's charge
+* Every rail step moves the mirror currents in two ways. At slow_cold the
+* output devices keep only 0.13 V of Vsd, so their output conductance passes
+* the step on. Their gate-drain capacitance and the host capacitance on IREF
+* also hold the gate line back from VCC, so V_SG moves, and this sets the
+* fast_cold ripple. The gate bypass to VCC holds V_SG, and the ref bypasses
+* filter the rest against the replica's 12 ohm before it reaches the stages.
+xcgate  iref vcc  cap_cmim w=707u l=707u                        ; 750 pF
+xcref2  ref2 gnd  cap_cmim w=577u l=577u                        ; 500 pF
+xcref3  ref3 gnd  cap_cmim w=707u l=707u                        ; 750 pF
 
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
 
-* The header cuts the output sources, so the reference diode and its 250 pF
+* The header cuts the output sources, so the reference diode and its 750 pF
 * bypass stay at V_SG in power-down and wake-up needs no recharge of the gate
 * line. IREF is the host's current in either state. 4.56 mm of width drops
 * about 4 mV at slow_cold.
