@@ -3,15 +3,12 @@
 # Output AM under supply ripple, 6 dB below P1dB
 # ==============================================================================
 
-import os
-from pathlib import Path
-
 import numpy as np
 
 from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, run_dir
 from rapier.compression import level_below, p1db, stepped_sweep
 from rapier.envelope import ripple_am_pp_db
-from rapier.spice import project_root, run
+from rapier.spice import harness, run
 
 FIRST_DBM = -55.0
 STEP_DB = 1.0
@@ -27,7 +24,7 @@ SETTLE = 20e-9
 PERIODS = 2
 
 FIXTURE = """
-.include {root}/benches/harness.inc
+{harness}
 .option method=trap
 rsrc    src   rfin  50
 rload   rfout 0     50
@@ -35,24 +32,9 @@ vpd     pdsrc 0     0
 """
 
 
-def header_params():
-    """The .param lines of the signoff header, corner and --at values alike."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        raise SystemExit("SIGNOFF_HEADER is not set")
-    lines = Path(header).read_text().splitlines()
-    return "\n".join(line for line in lines if line.lower().startswith(".param"))
-
-
-def fixture():
-    # The harness defaults come after the header, so the header's own values
-    # are stated again below them, as signoff does for a plain deck.
-    return FIXTURE.format(root=project_root()) + header_params() + "\n"
-
-
 def sweep(folder):
     stop = LEAD + STEPS * STEP_TIME
-    body = fixture() + f"""
+    body = FIXTURE.format(harness=harness()) + f"""
 vsup    sup   0     {{vdd}}
 brf     src   0     v = 2*sqrt(2*50*pow(10, ({FIRST_DBM} + {STEP_DB}*max(0, floor((time - {LEAD})/{STEP_TIME})) - 30)/10)) * sin(2*pi*{CARRIER_HZ}*time)
 .control
@@ -79,7 +61,7 @@ def rippled(folder, name, pin_dbm):
     else:
         emf = 2 * np.sqrt(2 * 50 * 10 ** ((pin_dbm - 30) / 10))
         source = f"vrf     src   0     sin(0 {emf:.6e} {CARRIER_HZ})"
-    body = fixture() + f"""
+    body = FIXTURE.format(harness=harness()) + f"""
 vsup    sup   0     pulse({low} {high} 0 {RIPPLE_EDGE} {RIPPLE_EDGE} {width} {RIPPLE_PERIOD})
 {source}
 .control
@@ -105,10 +87,10 @@ def main():
     stop = SETTLE + PERIODS * RIPPLE_PERIOD
     am = ripple_am_pp_db(t, v, CARRIER_HZ, start, stop, t_base, v_base)
 
-    figure("am_pp_db", am, digits=7)
-    figure("p1db_dbm", point["pout_dbm"], digits=7)
-    figure("pin_dbm", drive, digits=7)
-    figure("pout_target_dbm", target, digits=7)
+    figure("am_pp_db", am)
+    figure("p1db_dbm", point["pout_dbm"])
+    figure("pin_dbm", drive)
+    figure("pout_target_dbm", target)
 
 
 if __name__ == "__main__":

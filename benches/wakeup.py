@@ -7,7 +7,7 @@ import numpy as np
 
 from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, run_dir
 from rapier.envelope import gain_envelope, settle_time
-from rapier.spice import project_root, run
+from rapier.spice import harness, run
 
 PIN_DBM   = -45.0
 REFERENCE = (20e-9, 60e-9)
@@ -23,7 +23,7 @@ MAX_STEP = 30e-12
 RELTOL   = 1e-3
 
 FIXTURE = """
-.include {root}/benches/harness.inc
+{harness}
 .option method=trap reltol={reltol}
 vsup    sup   0     {{vdd}}
 vrf     src   0     sin(0 {emf:.6e} {carrier})
@@ -40,7 +40,7 @@ write {name}.raw v(src) v(rfout)
 
 def tone_run(folder, name, pd_source, stop):
     emf = 2 * np.sqrt(2 * 50 * 10 ** ((PIN_DBM - 30) / 10))
-    body = FIXTURE.format(root=project_root(), reltol=RELTOL, emf=emf, carrier=CARRIER_HZ,
+    body = FIXTURE.format(harness=harness(), reltol=RELTOL, emf=emf, carrier=CARRIER_HZ,
                           pd=pd_source, step=MAX_STEP, stop=stop, name=name)
     plot = run(folder, name, body)
     return plot.vector("time").real, plot.vector("v(src)").real, plot.vector("v(rfout)").real

@@ -20,6 +20,21 @@ def project_root():
     return Path(__file__).resolve().parent.parent
 
 
+def harness():
+    """Include of the bench harness, with the signoff header's parameters after it.
+
+    The harness sets defaults such as ciref after the header, so the header's
+    own values, the corner's and those of --at, are stated again below it, as
+    signoff does for a plain deck.
+    """
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise SimulationError("SIGNOFF_HEADER must be set")
+    lines = Path(header).read_text().splitlines()
+    params = [line for line in lines if line.lower().startswith(".param")]
+    return "\n".join([f".include {project_root()}/benches/harness.inc"] + params)
+
+
 def spiceinit(folder):
     """ngspice start-up file with the kit's OSDI models, one thread."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
