@@ -6,8 +6,9 @@
 rapier-driver design failures
 ==============================
 
-Each section gives a failure that a bench showed in the first circuit, its
-cause and its fix. Every figure comes from the schematic, in a run of
+Each section gives a failure that a bench showed, its cause and its fix.
+Sections 1 to 8 describe the first circuit, and the figures in them are of
+that circuit. Every figure comes from the schematic, in a run of
 `signoff sim signoff/rapier.toml BENCH --corner CORNER` at the typical corner
 unless another corner is named, or in ngspice runs of edited copies of such a
 run's netlist where the text says so.
@@ -21,18 +22,17 @@ shunt capacitor, and the lumped coil has a Q well above 6 below the band, so
 the driver saw several hundred ohm. A 3 nH choke moved the peak to 1.15 GHz
 and gave an output reflection above 1 there.
 
-The 10 nH choke was kept and is now fed through a 17 ohm rsil resistor from
-VCC, which loads the tank below the band and costs nothing at 2.45 GHz. The
-stage-3 base loading went from 10 ohm to 6.7 ohm. mu_min is now 1.0000006,
-at 1 MHz.
+The 10 nH choke was kept and fed through a 17 ohm rsil resistor from VCC,
+which loads the tank below the band and costs nothing at 2.45 GHz. The
+stage-3 base loading went from 10 ohm to 6.7 ohm. mu_min became 1.0000006, at
+1 MHz. The resistor was later halved (section 10).
 
 2 Driver margin below 6 dB
 ==========================
 
 With the heavier base loading stage 3 needs more drive, and the 6 mA driver
 came to 1 dB compression only 5.2 dB above its level at chain P1dB. The
-driver now runs at 8 mA (0.4 mA an emitter, 62.5 ohm degeneration), and ref2
-carries 1.2 mA.
+driver was raised to 8 mA (0.4 mA an emitter, 62.5 ohm degeneration).
 
 3 Measurement errors in the S-parameter deck
 ============================================
@@ -56,7 +56,7 @@ Capacitance from the IREF pin to ground shares charge with the 100 pF gate
 bypass on every supply step, so V_SG and both mirror currents move with the
 rail. The ripple bench at tt gave am_pp_db of 0.18 dB with 1 pF at the pin,
 0.30 dB with 5 pF and 0.43 dB with 10 pF, all with the first 100 pF gate
-bypass. The pin table now limits the host capacitance to 1 pF, every bench
+bypass. The pin table then limited the host capacitance to 1 pF, every bench
 carries that 1 pF, and the bypass is 250 pF.
 
 6 Supply ripple through the mirror gate and the ref nodes
@@ -74,8 +74,9 @@ PMOS and the host capacitance pull the gate line toward ground against its
 bypass. A longer mirror L (1 um) made no difference, and self-heating off
 took only 0.01 dB.
 
-The ref3 bypass is now 300 pF, ref2 200 pF and the gate bypass 250 pF, which
-brought tt to 0.12 dB.
+The ref3 bypass went to 300 pF, ref2 to 200 pF and the gate bypass to
+250 pF, which brought tt to 0.12 dB. Section 13 gives the bypasses of the
+circuit as it is now.
 
 7 Wake-up with a large gate bypass
 ==================================
@@ -87,12 +88,11 @@ diode and the output gates then kept the bypass charged, but at slow_cold it
 sat near threshold at 0.6 V, isolated the output gates from the bypass and
 raised the ripple there to 0.36 dB.
 
-The mirror outputs are now switched by a 2.4 mm PMOS header in their
-sources. The reference diode stays on with the host's current in power-down,
-so the gate line keeps its V_SG. The header drops 4 mV at slow_cold, and an
-always-on copy at 1/15 of its width in the reference source keeps the ratio.
-In the full sign-off run, wake-up at slow_cold is 0.24 us and the ripple
-there 0.18 dB.
+The mirror outputs are now switched by a PMOS header in their sources. The
+reference diode stays on with the host's current in power-down, so the gate
+line keeps its V_SG. The header drops 4 mV at slow_cold, and an always-on
+copy in the reference source, scaled to the reference current, keeps the
+ratio.
 
 8 Slow runs at slow_hot
 =======================
@@ -104,3 +104,105 @@ HBT self-heating, and it came from the pivot search of ngspice's default
 Sparse 1.3 solver. The KLU solver, set for every run in the sign-off
 configuration, brought the 5 ns test run from 14 s back to 1.4 s, as fast as
 tt. The benches use no .noise analysis, which KLU does not support.
+
+9 Mirror ratio over 100 samples
+===============================
+
+The first replicas kept ten samples under 10 %, but
+`signoff sim signoff/rapier.toml bias --corner tt --samples 100` gave a worst
+of 12.82 % (stage 3) and 9.54 % (driver). The stage-3 ratio had a standard
+deviation of 4.1 %, above the 3.4 % of the budget, because the kit's area
+draw also scales each device's own emitter and base resistance, so only the
+added ballast relieves the mismatch.
+
+QR3 of 8 emitters brought the stage-3 deviation to 3.1 %, and QR2 of 6 the
+driver's to 3.1 %, but the worst sample at fast_hot was still 11.80 %. A
+stage-3 ballast of 55 ohm (25 mV) brought the deviation to 2.4 %, and the
+trimmed replica resistors centred the mean between tt and fast_hot. The
+worst of 100 samples is now 8.095 % at tt and 8.092 % at fast_hot
+(doc/mismatch.rst). The heavier ballast costs stage-3 gain, and PAE at tt
+fell from 18.6 % to 17.6 %. The alternative of 12 replica emitters with the
+13 mV ballast kept the PAE but took 55 mW at tt and left AM-PM at
+2.66 degrees at slow_hot, against 1.65 degrees with the heavier ballast, so
+it was not used.
+
+10 Driver margin after the ballast change
+=========================================
+
+With the 25 mV stage-3 ballast the driver's own 1 dB point lay only 4.55 dB
+above its level at chain P1dB at tt. Raising the driver to 10 mA gave
+4.46 dB, because the driver compresses at its collector swing and not at its
+current. Halving the feed resistor to 8.5 ohm gave back 65 mV of collector
+headroom and 5.54 dB of margin at tt, with the lowest mu from 0.5 to 10 GHz
+unchanged. A 4.3 ohm feed gave only 5.65 dB, so the 8.5 ohm resistor was
+kept. The margin stays under the 6 dB that the design review asks, and the
+chain P1dB meets its row with 1.53 dB to spare at slow_cold.
+
+11 Probes inside the drawn core
+===============================
+
+The bias bench summed the collector currents of the 64 fingers and of QR3
+by device name. The extracted core has renumbered devices and emitter nets
+named by the layout, so ngspice found none of them. The bench now takes the
+stage-3 collector current from choke 3, the stage's base current from the
+drop across the base resistors (with a copy of one rsil in the bench for its
+value at the corner), and the QR3 current from the ref3 mirror output less
+that base current. The figures are emitter currents, and on the schematic at
+tt the stage-3 ratio error reads 0.798 % by either method. The compression bench takes Vce to ground for the same
+reason.
+
+12 Open collector in the first drawn replica
+============================================
+
+The kit's npn13G2 cell places its subcell mirrored, so the collector strip
+ends 50 nm short of where the subcell's own coordinates put it. The first
+diode link of the replica started at that end and left a gap, which the
+kit's KLayout LVS reported as a device with a floating collector. The links
+now start inside the strips.
+
+13 Supply ripple after the mirror was doubled
+=============================================
+
+The larger replicas of section 9 doubled the mirror outputs, and the ripple
+bench at slow_cold read 0.216 dB with 1 pF on IREF. Edited copies of its
+deck switched one path off at a time: ideal mirror currents gave 0.070 dB,
+ideal V_SG alone 0.133 dB, no host capacitance 0.206 dB and a clean driver
+feed 0.206 dB. At slow_cold the mirror outputs keep 0.13 V of Vsd in the
+ripple trough, so their output conductance and their gate-drain coupling
+into the gate line both pass each rail step. A probe run showed the ref3
+current stepping 3.0 % with each edge.
+
+The gate bypass went to 750 pF and the ref bypasses to 500 pF (ref2) and
+750 pF (ref3). With a 500 pF gate bypass the host capacitance set the limit
+at fast_cold (0.169 dB with 10 pF), which the 750 pF bypass brought to
+0.142 dB. A mirror L of 1 um at twice the width also lowered the ripple but
+slowed wake-up from a long power-down to 0.638 us at slow_cold, so it was
+not used. The bypasses now take 1.333 mm^2.
+
+14 Host capacitance ignored in the command benches
+==================================================
+
+`--at ciref=10p` changed nothing in the ripple bench, because the harness
+set its default after signoff's header in the command bench's own deck. The
+command benches now restate the header's parameters below the harness, as
+signoff does for a plain deck.
+
+15 Wake-up from the DC power-down state
+=======================================
+
+After a long power-down the header node sits lower than after the 200 ns
+power-down of the first bench, and the header needs about 100 us to settle
+at tt and 27 C after entering power-down (at slow_cold and -20 C it was
+still falling at 2 ms). The wake-up bench now starts from the DC power-down
+state and the powerdown bench reads there. Wake-up took 0.281 us at tt with
+the first bypasses and takes 0.475 us with the larger ones of section 13.
+
+16 Power-down current at the fast corners
+=========================================
+
+At ff and 85 C the power-down current is 2.161 uA against the 1 uA stretch
+row. In power-down the header node floats at 1.035 V, where the header's
+off current (1.35 uA with L = 0.25 um) equals the subthreshold current of
+the mirror outputs into the grounded ref nodes. A header of L = 0.25 um at
+twice the width brought it to 1.569 uA, which still misses the row, so the
+0.13 um header was kept. The row stays listed as missed.

@@ -11,11 +11,13 @@ rapier-driver design review
 
 The plan was reviewed before design work by readers who had only the
 specification and the plan. Later cases came from a second reading of the
-plan and from the first circuit's own benches. Each row below names the
+plan, from the first circuit's own benches, from a review of the first
+circuit and from a review of the changed plan. Each row below names the
 failing case, its severity, the fix (or the reason for none) and the run or
-test that covers it. A run is named by its command, and every figure in this
-table comes from the schematic at the typical corner unless the row says
-otherwise.
+test that covers it. A run is named by its command. Figures of a failing case
+describe the circuit in which the case was found. Figures of a fix come from
+`signoff run signoff/rapier.toml` on the circuit as it is now, with the
+output stage extracted, at the typical corner unless the row names another.
 
 2 Plan review
 =============
@@ -35,11 +37,15 @@ The table below lists the findings of the plan review.
      - A resistor-fed driver compresses near -8 dBm in, so the chain P1dB
        falls to about 2 dBm.
      - serious
-     - The driver collector is fed through its own Q = 6 choke. The driver
-       runs at 8 mA (20 emitters at 0.4 mA), raised from 6 mA once the
-       heavier stage-3 base loading of R2 asked for more drive.
-     - compression bench at tt: driver_margin_db, the driver's own 1 dB
-       point over its level at chain P1dB, must be 6 dB or more.
+     - The driver collector is fed through its own Q = 6 choke and an
+       8.5 ohm feed resistor. The driver runs at 8 mA (20 emitters at
+       0.4 mA). The margin that the fix asks is not met: the driver's own
+       1 dB point lies 5.54 dB above its level at chain P1dB at tt and
+       4.00 dB at slow_cold, because the 25 mV stage-3 ballast of C8 costs
+       stage-3 gain. More driver current did not help, since the driver
+       compresses at its collector swing. The chain P1dB holds 1.53 dB above
+       its limit at every corner.
+     - compression bench at every corner (driver_margin_db, p1db_dbm).
    * - R2
      - A tuned interstage onto stage 3 (K of 0.03 to 0.05) gives mu down to
        0.73 between 1.6 and 2.9 GHz.
@@ -78,25 +84,26 @@ The table below lists the findings of the plan review.
    * - R7
      - Supply steps reach V_SG through the mirror PMOS gate-drain overlap.
      - serious
-     - The reference gate is bypassed to VCC with 250 pF, so 1.1 % of a
-       step reaches V_SG. The plan's 2 % still moved the output 0.1 dB. A
-       source header for power-down keeps that bypass charged, so wake-up
-       stays near 0.3 us.
+     - The reference gate is bypassed to VCC with 750 pF (250 pF in the
+       first circuit, where the plan's 2 % still moved the output 0.1 dB).
+       A source header for power-down keeps that bypass charged, so wake-up
+       from the DC power-down state takes 0.475 us.
      - ripple bench at tt, then at every corner (am_pp_db).
    * - R8
      - The driver collector carries the ripple through a 10 pF DC block into
        a 42 ohm base node.
      - serious
      - The DC block is 2 pF and part of the match. The ref3 bypass is
-       300 pF and ref2 200 pF, because the block's charge on each supply
-       edge still moved a 100 pF ref3 by 0.6 mV.
+       750 pF and ref2 500 pF (raised from 100 pF, whose ref3 still moved
+       0.6 mV with the block's charge on each supply edge, and then for C1).
      - ripple bench at tt, then at every corner (am_pp_db).
    * - R9
      - One- and two-emitter replicas fail the 10 % mirror_ratio row.
      - serious
-     - QR3 has 4 emitters with 13 mV of ballast, QR2 has 3 emitters with
-       25 mV of degeneration, each a separate instance.
-     - bias bench, ratio_error_pct over ten fixed-seed samples.
+     - QR3 has 8 emitters and QR2 6, each a separate instance, with 25 mV
+       of ballast and degeneration (the first circuit had 4 and 3, see C8).
+     - bias bench, ratio_error_pct over ten fixed-seed samples (4.652 %),
+       and `make mismatch` over 100 (doc/mismatch.rst).
    * - M1
      - The power-down bench subtracted a nominal IREF, so the 1 MOhm host
        resistor alone broke the 1 uA row.
@@ -132,17 +139,19 @@ The table below lists the findings of the plan review.
    * - M6
      - The CPU budget left out wake-up, faults and layout.
      - minor
-     - Wake-up takes its reference in the same run with a 20 ps step, the
-       RF transients use trapezoidal steps of 10 ps, and each bench time
-       is recorded.
+     - Wake-up takes its reference from a powered-on run in the same command
+       bench with a 30 ps step, the RF transients use trapezoidal steps of
+       10 ps, and each bench time is recorded.
      - doc/bench_times.rst.
    * - M7
      - The replica runs 2 to 3 K cooler than the fingers, which shifts the
        stage-3 ratio.
      - minor
-     - The QR3 ballast is trimmed from 27.7 ohm to 25.9 ohm, which brings
-       the nominal stage-3 ratio error from 2.2 % to 0.6 %.
-     - bias bench at tt (ratio3_error_pct).
+     - The QR3 ballast is trimmed from 55 ohm to 52 ohm and the QR2
+       degeneration from 62.5 ohm to 59 ohm, which puts the mean ratio
+       error of 100 samples at -0.37 % (stage 3) at tt and +1.03 % at
+       fast_hot.
+     - bias bench at tt (ratio3_error_pct, 0.798 %); doc/mismatch.rst.
 
 3 Second reading of the plan
 ============================
@@ -168,7 +177,7 @@ and were shown by the ripple bench on the first circuit.
      - am_pp_db is taken over one-carrier-cycle windows across two whole
        ripple periods after 20 ns of settling, with the baseband
        feedthrough of a run without carrier subtracted. The ref3 bypass is
-       300 pF and ref2 200 pF.
+       750 pF and ref2 500 pF.
      - ripple bench at every corner; tests/test_envelope.py::test_ripple_of_square_modulation
        and test_ripple_baseline_removes_baseband.
    * - S2
@@ -176,12 +185,13 @@ and were shown by the ripple bench on the first circuit.
        rail step. With the first 100 pF bypass, 5 pF at the pin gave
        0.30 dB and 10 pF gave 0.43 dB at tt.
      - serious
-     - The pin table limits the host capacitance to 1 pF, every bench
-       carries 1 pF on IREF, and the gate bypass is 250 pF.
+     - The gate bypass is 750 pF, the pin table limits the host capacitance
+       to 10 pF and every bench carries 10 pF on IREF (1 pF in the first
+       circuit, see C1).
      - ripple and wakeup benches at every corner (benches/harness.inc).
 
-4 Findings of the first circuit
-===============================
+4 Findings of the first circuit's benches
+=========================================
 
 The benches of the first circuit showed the cases below, which the plan did
 not foresee.
@@ -195,27 +205,190 @@ not foresee.
      - Severity
      - Fix
      - Covered by
-   * - C1
+   * - B1
      - The 10 nH driver choke resonated with the interstage shunt near
        0.75 GHz, with S21 of 21 dB there and mu_min of 0.984.
      - serious
-     - A 17 ohm rsil feed resistor between VCC and the choke damps the tank
-       below the band, and the stage-3 base loading is 6.7 ohm.
+     - An rsil feed resistor between VCC and the choke damps the tank below
+       the band (17 ohm at first, 8.5 ohm since R1 asked for headroom), and
+       the stage-3 base loading is 6.7 ohm. The lowest mu from 0.5 to
+       10 GHz is 1.057812 (slow_hot).
      - sparam bench at every corner (mu_min).
-   * - C2
+   * - B2
      - At slow_cold the mirror outputs sit at 0.17 V while the reference
        diode sits at V_SG, so the output PMOS carry about 15 % less than
        their ratio. A pass switch between the reference and the output
        gates was too weak at that corner and raised the ripple to 0.36 dB.
      - serious
-     - The pass switch is replaced by a 2.4 mm PMOS header in the output
-       sources. The ratio error is still open.
+     - The pass switch is replaced by a PMOS header in the output sources.
+       The systematic error that remains is stated in the bias budget
+       (C9).
      - bias bench at slow_cold (replica3_ma, replica2_ma); ripple bench at
        slow_cold.
-   * - C3
+   * - B3
      - With hbt_wcs at 85 C every ngspice iteration took ten times longer
        under the default Sparse 1.3 solver, and the wake-up run passed
        30 minutes.
      - minor
      - Every run uses the KLU solver.
      - signoff/rapier.toml ([spice] options); doc/bench_times.rst.
+
+5 Review of the first circuit
+=============================
+
+The first whole circuit was reviewed from its netlists, its benches and runs
+of its own. The table below lists those findings with the fix in the circuit
+as it is now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ripple row rested on 1 pF at the IREF pin, with 0.182 dB at
+       slow_cold against 0.2 dB and 0.204 dB with 3 pF. After the replicas
+       of C8 doubled the mirror outputs, the same bench read 0.216 dB with
+       1 pF.
+     - serious
+     - Runs on copies of the slow_cold deck, one path switched off at a
+       time, found the mirror outputs dominant: ideal mirror currents gave
+       0.070 dB against 0.216 dB, no host capacitance 0.206 dB, and a clean
+       driver feed 0.206 dB. At 0.13 V of Vsd in the ripple trough their
+       output conductance and their gate-drain coupling both pass each rail
+       step. The gate bypass is now 750 pF and the ref bypasses 500 and
+       750 pF, the pin is stated for 10 pF, and every bench carries 10 pF.
+       A longer mirror L (1 um) also helped but slowed wake-up from a long
+       power-down to 0.638 us at slow_cold, so it was not used.
+     - ripple bench at every corner with 10 pF (0.1531633 dB at slow_cold,
+       0.1415596 dB at fast_cold); the recorded host-capacitance sweep at
+       slow_cold in the README, section 4.
+   * - C2
+     - Stage 3 works at its BVceo condition, and the peak collector voltage
+       was reported without Vcb. Under a 3:1 load and 0 dBm of drive at
+       fast_cold, Vcb reached 3.54 V against a BVcbo of 3.8 V.
+     - serious
+     - The compression bench prints peak Vce and Vcb at P1dB and 3 dB above
+       it, and over the sweep. At fast_hot, 3 dB above P1dB, they are
+       2.320 V and 1.595 V. The ruggedness run under a mismatched load comes
+       with the datasheet and is listed in signoff/pending.
+     - compression bench at every corner (vce_peak_v, vcb_peak_v,
+       vce_peak_3db_v, vcb_peak_3db_v); ruggedness run (pending).
+   * - C3
+     - The input was not 50 ohm (S11 of -2.3 to -3.2 dB).
+     - serious
+     - A 2.09 pF series capacitor and a 4.68 nH shunt coil to ref2, with
+       the 92 ohm shunt kept as the pad. S11 is -17.49 dB or better at every
+       corner, and S21 at tt rose 0.4 dB.
+     - sparam bench at every corner, row input_match (s11_db at most
+       -10 dB).
+   * - C4
+     - The driver's rppd had l = 0.44 um, under the kit's 0.5 um minimum.
+     - minor
+     - It is 2.16 um by 0.5 um, still 92 ohm.
+     - circuits/driver.sp (xrbias); DRC once the driver is drawn.
+   * - C5
+     - Figures printed four significant digits, so 6.99996 dBm read as 7.
+     - minor
+     - Post scripts print seven digits or more and refuse fewer, and the
+       plain decks print through ngspice's print with numdgt 10.
+     - tests/test_bench.py::test_value_under_a_round_limit_stays_under.
+   * - C6
+     - The power-down figure was read at 2 us while the header node still
+       fell.
+     - minor
+     - The bench starts from the DC power-down state, runs 100 us and prints
+       the header's drift over the last 20 us (3.1e-4 mV at fast_hot).
+     - powerdown bench (idd_ua, head_v, head_drift_mv).
+   * - C7
+     - mu_min showed no real margin, and the sweep stopped at 29.5 GHz.
+     - minor
+     - The sweep ends on 30 GHz, and the lowest mu from 0.5 to 10 GHz is
+       printed with its frequency: 1.057812 at slow_hot, at 10 GHz.
+     - sparam bench at every corner (mu_band_min, mu_band_ghz, last_ghz).
+   * - C8
+     - The worst of ten samples was 8.0 %, and 100 samples at tt reached
+       12.82 %.
+     - minor
+     - QR3 has 8 emitters, QR2 6, and the stage-3 ballast drops 25 mV. The
+       worst of 100 samples is 8.095 % at tt and 8.092 % at fast_hot.
+     - bias bench in CI (ten samples, with the spread printed by signoff);
+       `make mismatch`, recorded in doc/mismatch.rst.
+   * - C9
+     - The ripple bench found P1dB in 2 dB steps, `--at ciref=` was ignored
+       in the command benches, and the slow_cold mirror error was not in
+       the budget.
+     - minor
+     - 1 dB steps, the command benches restate signoff's parameters below
+       the harness, and the README's bias table gives the replica currents
+       at every corner (10.9 % and 10.0 % below ratio at slow_cold).
+     - ripple bench (pin_dbm, pout_target_dbm); tests/test_spice.py; bias
+       bench at every corner.
+
+6 Review of the changed plan
+============================
+
+The changes that followed C1 to C3 were checked on copies of the first
+circuit. The table below lists those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - An isolation resistor in the gate line shares each edge's charge with
+       the reference diode and does not isolate (0.2028 dB at slow_cold
+       with 600 ohm and 10 pF).
+     - serious
+     - No resistor in the gate line. The margin is widened at the mirror
+       outputs instead (C1).
+     - ripple bench at every corner.
+   * - F2
+     - Behind such a resistor, wake-up after a long power-down fails, and a
+       short power-down inside the bench hid it.
+     - serious
+     - The wake-up bench is a command bench: a powered-on run gives the
+       reference gain, and a second run starts from the DC power-down state
+       (PD high from t = 0). Wake-up takes 0.4823592 us at slow_hot, the
+       worst corner.
+     - wakeup bench at every corner (settle_us, final_gain_error_db,
+       off_gain_db).
+   * - F3
+     - A common-gate PMOS at the pin has no headroom at a 1.08 V rail.
+     - serious
+     - Not used. The pin keeps its stated limit, now 10 pF.
+     - this record; ripple bench at every corner.
+   * - F4
+     - The ideal host sink hid a compliance failure.
+     - serious
+     - The bias bench prints the IREF pin voltage and the reference device's
+       current, and a row of the project's own holds the pin at least 0.2 V
+       above ground. The lowest is 0.5720964 V at slow_cold.
+     - bias bench at every corner, row iref_compliance.
+   * - F5
+     - The input match had two forms.
+     - minor
+     - The form with the 92 ohm pad is used (C3).
+     - sparam bench at every corner (s11_db).
+   * - F6
+     - A second-harmonic termination costs P1dB and PAE.
+     - minor
+     - Added only if the ruggedness run asks for it.
+     - ruggedness run (pending).
+   * - F7
+     - mu fell to 1.0074 at 29.5 GHz at slow_hot, and the worst of ten
+       samples at fast_hot was 9.83 %.
+     - minor
+     - Rerun with the output stage extracted: mu_min over 1 MHz to 30 GHz is
+       1.000000453 or more, at 1 MHz, at every corner, and the worst of 100
+       samples at fast_hot is 8.092 %.
+     - sparam bench at every corner; `make mismatch`.

@@ -1,0 +1,65 @@
+.. ------------------------------------------------------------------------------
+.. mismatch.rst    long fixed-seed mismatch run of the mirror ratios
+.. ------------------------------------------------------------------------------
+
+=============================
+rapier-driver mirror mismatch
+=============================
+
+1 Method
+========
+
+The kit gives every npn13G2 instance an independent area variation with a
+sigma of 10 %, and every rsil an independent sheet and width variation. Each
+stage and its replica are therefore separate single-emitter instances, and
+the ratio of stage to replica current against the ratio of their emitter
+counts is judged in fixed-seed samples. The sign-off run holds ten samples
+at tt to the 10 % limit of the specification. `make mismatch` runs 100
+samples at tt and at fast_hot outside CI:
+
+.. code-block:: text
+
+   signoff sim signoff/rapier.toml bias --corner tt --samples 100
+   signoff sim signoff/rapier.toml bias --corner fast_hot --samples 100
+
+The output stage is simulated from its extracted layout. Because the drawn
+core has no device names to probe, the bias bench takes the stage-3 emitter
+current from the collector feed and the base resistors, and the QR3 emitter
+current from the ref3 mirror output less the stage's base current. The
+driver and QR2 are read by device. signoff prints the spread (sigma) of each
+figure over the samples beside the worst sample. The mean and the standard
+deviation of the signed errors below were computed from the sample logs of
+the same runs.
+
+2 Results
+=========
+
+The table below gives the signed ratio errors over 100 samples, from the
+runs above on the circuit as it is now.
+
+========= ========= ======== ========= ========= ========= ============
+Corner    Mirror    Mean     Std dev   Lowest    Highest   Worst sample
+========= ========= ======== ========= ========= ========= ============
+tt        stage 3   -0.37 %  2.39 %    -6.11 %   +6.64 %
+tt        driver    -0.20 %  3.16 %    -8.10 %   +6.96 %   8.095402 %
+fast_hot  stage 3   +1.03 %  2.40 %    -4.74 %   +8.05 %
+fast_hot  driver    +0.91 %  3.15 %    -6.98 %   +8.09 %   8.091756 %
+========= ========= ======== ========= ========= ========= ============
+
+The worst of 100 samples is 8.095402 % at tt (sample 98, driver) and
+8.091756 % at fast_hot (sample 23, driver), both under the 10 % limit. The
+ten samples of the sign-off run reach 4.652 % at tt.
+
+3 Design
+========
+
+The first replicas, QR3 of 4 emitters with 13 mV of ballast and QR2 of 3
+emitters with 25 mV of degeneration, reached 12.82 % in 100 samples at tt.
+The standard deviation of the stage-3 ratio was 4.1 % where the plan's
+estimate of 10 % x VT / (VT + drop) x sqrt(1/N_replica + 1/N_stage) gave
+3.4 %, because the kit's area draw also scales each device's own emitter and
+base resistance, which relieves nothing. The replicas now have 8 and 6
+emitters, and the stage-3 ballast drops 25 mV (55 ohm a finger). The replica
+resistors are trimmed (52 ohm and 59 ohm) so that the mean error lies between
+tt and fast_hot, where the fingers run warmer than their replicas. The steps
+and their cost are in the design failures, section 9.
