@@ -10,38 +10,45 @@ rapier-driver bench times
 ========
 
 Each run is one ngspice process on one core, so its wall time is its CPU
-time. The times below are the span from the writing of a run's deck to its
-last output, read from the run folders of `signoff run signoff/rapier.toml`
-as `.ci/run` ran it on a clean clone on the 8-core development machine, with
-eight runs in parallel. All runs are of the schematic.
+time. The times below are the span from the first to the last file that a
+run wrote in its folder, read from the run folders of `make test` in a fresh
+clone with an empty HOME on the 8-core development machine, with up to eight
+runs in parallel. The output stage is simulated from its extracted layout
+and the other blocks from their schematics.
 
 2 Times
 =======
 
 The table below compares each bench at tt with its budget.
 
-============ ======= ====== =============== =====
-Bench        Budget  tt     slowest corner  runs
-============ ======= ====== =============== =====
-function     0.5 min 13 s   13 s            5
-sparam       0.5 min 1 s    2 s             5
-bias         0.5 min 1 s    1 s             11
-powerdown    0.5 min 1 s    1 s             5
-ripple       2.5 min 143 s  144 s           5
-compression  3 min   150 s  162 s           5
-wakeup       3 min   95 s   121 s           5
-============ ======= ====== =============== =====
+============ ======= ======= =============== =====
+Bench        Budget  tt      slowest corner  runs
+============ ======= ======= =============== =====
+function     0.5 min 6.6 s   7.5 s           5
+sparam       0.5 min 2.5 s   2.5 s           5
+bias         0.5 min 2.1 s   2.1 s           15
+powerdown    0.5 min 0.4 s   0.6 s           5
+ripple       2.5 min 129 s   135 s           5
+compression  3 min   93 s    98 s            5
+wakeup       3 min   52 s    52 s            5
+============ ======= ======= =============== =====
 
-The whole of `.ci/run` took 5 min 39 s of wall time and 35 CPU minutes, of
-which the sign-off run took 290 s. The bias bench runs ten fixed-seed
-mismatch samples beside its typical run.
+The bias bench runs ten fixed-seed mismatch samples beside its five corners.
+The function bench of signoff/output_stage.toml takes the same time as in
+the table. `make` took 33 s and `make test` 4 min 1 s of wall time, the
+project venv included. Of the latter, the spec check of
+signoff/rapier.toml took 218 s, the planted faults 8 s, and DRC, LVS and
+extraction of the core 8 s.
 
 3 Settings that set the times
 =============================
 
 The RF transients use trapezoidal integration with a 10 ps maximum step,
 which reads AM-PM within 0.05 degree of gear at 5 ps in half the time. The
-wake-up bench uses a 30 ps step and a relative tolerance of 1e-3, which
-shifts its absolute gain by 0.2 dB but not its settling time (0.234 us
-against 0.233 us at tt). Every run uses the KLU solver, without which the
+wake-up bench uses a 30 ps step and a relative tolerance of 1e-3 in both of
+its runs, which reads its gain 0.28 dB low in each and its settling time
+2.3 ns long (0.2806514 us against 0.2783822 us at tt with a 10 ps step and
+1e-4, with the first bypasses). The ripple bench sweeps P1dB in 1 dB steps
+before its rippled run, which raised its time from 51 s to 82 s on an idle
+machine at slow_cold. Every run uses the KLU solver, without which the
 slow_hot runs took ten times longer.

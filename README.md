@@ -8,18 +8,19 @@ amplifying: a degenerated class-A driver (stage 2) and a 64-finger output stage
 are biased from one 200 uA host reference through a PMOS mirror into
 diode-connected replicas that sit beside the stages they bias, and base current
 reaches each stage through resistors rather than chokes. The IP runs from a
-1.08 to 1.32 V rail that it shares with the baseband logic.
+1.08 to 1.32 V rail that it shares with the baseband logic. The output stage
+with its replica is the drawn core.
 
 ## 1 Block diagram
 
 ```
  VCC --0.5 ohm pkg--+---------------+-------------------------+--------------+
                     | feed + choke  |                         | choke 3      | decap
- RFIN -- pad -- driver ------- interstage ------- output_stage +-- match -- Cout -- RFOUT
-               stage 2        Csh, coil, Cblk    stage 3, 64 fingers
-               + QR2 (3)                         + QR3 (4), base loading
-                  ^ ref2 (200 pF)                   ^ ref3 (300 pF)
- IREF ------ bias: PMOS mirror, 250 pF gate bypass to VCC, source header
+ RFIN -- match -- driver ----- interstage ------- output_stage +-- match -- Cout -- RFOUT
+        2.09 pF,  stage 2      Csh, coil, Cblk    stage 3, 64 fingers (drawn core)
+        4.68 nH   + QR2 (6)                       + QR3 (8), base loading
+                     ^ ref2 (500 pF)                 ^ ref3 (750 pF)
+ IREF ------ bias: PMOS mirror, 750 pF gate bypass to VCC, source header
  PD   ------ power-down: header off, replica bases grounded
 ```
 
@@ -29,84 +30,175 @@ The IP has six pins.
 
 | Pin   | Direction | Function |
 |-------|-----------|----------|
-| RFIN  | input     | RF input, 50 ohm, AC-coupled inside |
+| RFIN  | input     | RF input, matched to 50 ohm (S11 of -17.5 dB or better), AC-coupled inside |
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside |
 | VCC   | supply    | 1.08 to 1.32 V, reached through 0.5 ohm of package |
 | GND   | ground    | common emitter ground |
-| IREF  | input     | 200 uA sunk by the host, about 0.4 V below VCC; at most 1 pF to ground |
+| IREF  | input     | 200 uA sunk by the host, constant over temperature; at most 10 pF to ground |
 | PD    | input     | power-down, CMOS level, high turns the IP off |
 
-The host capacitance on IREF is limited because each rail step shares charge
-between it and the mirror gate bypass. The ripple bench at the typical corner
-read 0.18, 0.30 and 0.43 dB of output AM with 1, 5 and 10 pF on the first
-circuit.
+IREF is the gate line of the PMOS mirror. The table below gives its voltage
+over the corners from the bias bench, so that a host sink can be checked for
+compliance. A row of the project's own (iref_compliance) holds the pin at
+least 0.2 V above ground, the compliance of a plain NMOS sink.
+
+| Corner    | IREF pin | Below die VCC |
+|-----------|----------|---------------|
+| tt        | 0.7602 V | 0.418 V |
+| slow_hot  | 0.6284 V | 0.431 V |
+| slow_cold | 0.5721 V | 0.488 V |
+| fast_cold | 0.9046 V | 0.393 V |
+| fast_hot  | 0.9647 V | 0.332 V |
+
+The host capacitance on IREF shares charge with the gate bypass on every
+rail step, so it is limited to 10 pF. Every bench carries 10 pF on the pin.
+At slow_cold, the corner that sets the limit, the ripple bench reads the
+output AM below against that capacitance (section 4).
+
+The 200 uA reference keeps flowing in power-down. The reference diode stays
+at its V_SG so that wake-up needs no recharge of the gate line, and the
+power-down current in section 3 excludes it.
 
 ## 3 Results
 
 The table below gives the figures of `signoff run signoff/rapier.toml`, as
 run by `.ci/run` on a clean clone, at the typical corner and as the worst of
-the five corners of the specification. Every figure comes from the schematic
-with estimated wire loads, because no block is drawn yet.
+the five corners of the specification. The output stage is simulated from its
+extracted layout, and the other blocks from their schematics with estimated
+wire loads. The core's own configuration, `signoff run
+signoff/output_stage.toml`, ends in SIGNOFF PASS with the whole-circuit gain
+on the extracted core (core_gain) equal to the function row below.
 
 | Row | Limit | tt | Worst | Worst at |
 |-----|-------|----|-------|----------|
-| Gain at 2.45 GHz, transient (function) | at least 17 dB | 23.68 dB | 20.33 dB | slow_hot |
-| Small-signal S21 at 2.45 GHz | at least 17 dB | 23.69 dB | 20.37 dB | slow_hot |
-| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.0000006 | 1.0000005 | fast_cold |
-| Output P1dB | at least 7 dBm | 10.55 dBm | 8.97 dBm | slow_hot |
-| PAE at P1dB | at least 12 % | 20.8 % | 17.2 % | slow_hot |
-| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.98 deg | 2.62 deg | slow_hot |
-| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.124 dB | 0.182 dB | slow_cold |
-| Wake-up to within 0.2 dB | at most 1 us | 0.234 us | 0.248 us | slow_hot |
-| Quiescent power | at most 65 mW (tt) | 48.5 mW | | |
-| Mirror ratio error, 10 fixed-seed samples | at most 10 % | 8.0 % | | tt sample 5 |
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 24.39017 dB | 20.38563 dB | slow_hot |
+| Small-signal S21 at 2.45 GHz | at least 17 dB | 24.39323 dB | 20.42558 dB | slow_hot |
+| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000558 | 1.000000453 | fast_cold |
+| Output P1dB | at least 7 dBm | 10.00894 dBm | 8.52869 dBm | slow_cold |
+| PAE at P1dB | at least 12 % | 17.60912 % | 14.77208 % | slow_hot |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.092518 deg | 1.648606 deg | slow_hot |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.1093654 dB | 0.1531633 dB | slow_cold |
+| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4749407 us | 0.4823592 us | slow_hot |
+| Quiescent power | at most 65 mW (tt) | 51.84710 mW | | |
+| Mirror ratio error, 10 fixed-seed samples | at most 10 % | 4.652 % | | tt sample 2 |
 | Model P1dB against transistors | at most 0.5 dB | not built | | |
-| Peak collector voltage at P1dB (reported) | none | 1.87 V | 2.16 V | fast_hot |
+| Peak collector voltage at P1dB (reported) | none | 1.782116 V | 1.98914 V | fast_hot |
 | EVM, 64-QAM OFDM on the model (stretch) | at most 4.4 % | not built | | |
-| Power-down current at 85 C (stretch) | at most 1 uA | 0.22 uA | 1.14 uA | fast_cold, fast_hot |
+| Power-down current at 85 C (stretch) | at most 1 uA | 0.4296897 uA | 2.161005 uA | fast_cold, fast_hot |
+| Input match S11 (project row) | at most -10 dB | -18.39008 dB | -17.48931 dB | slow_hot |
+| IREF pin above ground (project row) | at least 0.2 V | 0.7601674 V | 0.5720964 V | slow_cold |
 
-The compression bench also prints the figures that the design review asked
-for at tt: the peak collector voltage over the whole sweep is 2.86 V (3.68 V
-at fast_cold), and the driver reaches its own 1 dB compression 6.1 dB above
-its level at chain P1dB (4.6 dB at slow_hot). The bias bench gives the
-stage-3 ratio error at tt alone as 0.58 %, and at tt each mirror PMOS keeps
-0.32 V of source-drain voltage.
+The lowest mu in the band where the IP has gain, 0.5 to 10 GHz, is printed
+beside mu_min: 1.072014 at tt and 1.057812 at slow_hot, both at 10 GHz. The
+compression bench also prints the peaks of stage 3. At P1dB the collector
+reaches 1.782 V at tt and 1.989 V at fast_hot, and the collector-base voltage
+0.980 V and 1.250 V. At 3 dB above P1dB, the peaks of an OFDM record 6 dB
+below P1dB, they are 2.320 V and 1.595 V at fast_hot. Over the whole sweep,
+which ends 10 to 15 dB above the input P1dB, Vcb reaches 2.897 V at
+fast_cold. The driver's own 1 dB compression lies 5.54 dB above its level at
+chain P1dB at tt and 4.00 dB at slow_cold.
+
+The S-parameters at 2.45 GHz are given below. The output is matched for
+power, not for S22.
+
+| Corner    | S21 | S11 | S22 |
+|-----------|-----|-----|-----|
+| tt        | 24.39 dB | -18.39 dB | -1.26 dB |
+| slow_hot  | 20.43 dB | -17.49 dB | -0.94 dB |
+| slow_cold | 23.18 dB | -18.91 dB | -0.95 dB |
+| fast_cold | 27.14 dB | -19.42 dB | -1.51 dB |
+| fast_hot  | 23.95 dB | -19.19 dB | -1.58 dB |
 
 Items still open, with their reasons, are listed in `signoff/pending`. The
 design review and its cover are in `doc/design_review.rst`, the failures met
-so far in `doc/design_failures.rst`, and the CPU time of each bench in
-`doc/bench_times.rst`.
+so far in `doc/design_failures.rst`, the long mismatch run in
+`doc/mismatch.rst`, the crossings in `doc/crossings.rst`, and the CPU time of
+each bench in `doc/bench_times.rst`.
 
-## 4 Building and testing
+## 4 Bias
+
+The mirror copies IREF into ref2 (2.4 mA nominal, QR2 of 6 emitters) and
+ref3 (3.8 mA nominal, QR3 of 8 emitters). The output PMOS keep only 0.148 V
+of source-drain voltage at slow_cold, where the reference device sits at its
+V_SG of 0.484 V, so the mirror runs below its ratio there. The table below
+gives the replica currents from the bias bench against 19 and 12 times the
+200 uA reference. The stage-to-replica ratio, which the mirror_ratio row
+judges, is not affected.
+
+| Corner    | ref3 replica | Error | ref2 replica | Error | PMOS Vsd (ref3) |
+|-----------|--------------|-------|--------------|-------|-----------------|
+| tt        | 3.678 mA | -3.2 % | 2.338 mA | -2.6 % | 0.310 V |
+| slow_hot  | 3.544 mA | -6.7 % | 2.271 mA | -5.4 % | 0.222 V |
+| slow_cold | 3.387 mA | -10.9 % | 2.161 mA | -10.0 % | 0.148 V |
+| fast_cold | 3.798 mA | -0.1 % | 2.406 mA | +0.2 % | 0.405 V |
+| fast_hot  | 3.861 mA | +1.6 % | 2.450 mA | +2.1 % | 0.486 V |
+
+The supply ripple at slow_cold against the host capacitance on IREF is given
+below, from `signoff sim signoff/rapier.toml ripple --corner slow_cold
+--samples 0 --at ciref=1p,2p,3p,5p,10p,15p,20p` on the extracted core.
+
+| Host capacitance on IREF | 1 pF | 2 pF | 3 pF | 5 pF | 10 pF | 15 pF | 20 pF |
+|--------------------------|------|------|------|------|-------|-------|-------|
+| Output AM at slow_cold | 0.1278012 dB | 0.1306561 dB | 0.1335015 dB | 0.1391645 dB | 0.1531633 dB | 0.1669366 dB | 0.1804877 dB |
+
+The pin is stated for 10 pF, where every corner keeps at least 0.047 dB of
+margin. At 15 pF fast_cold, where the host capacitance matters most, reads
+0.1670608 dB (`--corner fast_cold --at ciref=15p`), too close to the limit
+to state.
+
+## 5 Core layout
+
+The drawn core is the output stage with its replica QR3. A gdstk script
+(`layout/output_stage.py`) places the kit's npn13G2 cell in 8 rows of 11: a
+dummy at each end, QR3's emitter in the centre column, and four fingers on
+each side, with the ballast, replica and base resistors in a strip under each
+row. The collector and ground spines are sized for 36 mA at 85 C by the
+kit's current-density rules. The core measures 110.0 um by 128.1 um
+(14091 um^2). It has no DRC error, matches its schematic in signoff's LVS and
+in the kit's KLayout LVS, and its extraction adds 448.8 fF of wiring
+capacitance (138.4 fF on c3, 45.7 fF on b3 and 28.9 fF on ref3, the rest on
+the resistor bodies). The MIM capacitors of the IP take 1.411 mm^2, of which
+the bias bypasses take 1.333 mm^2. The coils are lumped models outside the
+core.
+
+![output_stage layout](doc/output_stage_layout.png)
+
+## 6 Building and testing
 
 Two commands serve a fresh machine:
 
 ```
-make          # builds every view and runs the whole-circuit function bench at tt
-make test     # pytest, then signoff run on every configuration in signoff/
+make          # project venv, sizing report, core layout, function bench at tt
+make test     # pytest, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-`make bench BENCH=compression CORNER=slow_hot` runs one bench at one corner,
-and `make tables` regenerates the sizing tables under `sizing/tables` from
-ngspice. `.ci/run` installs the Python packages into a project venv and calls
-`make test`.
+From a fresh clone with an empty HOME, `make` took 33 s and `make test`
+4 min 1 s on the 8-core development machine, venv included. Outside CI,
+`make mismatch` runs 100 fixed-seed samples of the bias bench at tt and
+fast_hot, `make crossings` runs the shortest bench of each block at the
+crossings of the specification ranges, `make bench BENCH=compression
+CORNER=slow_hot` runs one bench at one corner, and `make tables` regenerates
+the sizing tables under `sizing/tables` from ngspice. `.ci/run` installs the
+system packages it needs and calls `make test`.
 
 The project needs these tools on the machine:
 
 | Tool | Use |
 |------|-----|
 | ngspice 45 with the IHP SG13G2 kit under PDK_ROOT | every bench |
+| KLayout 0.30 | the kit's LVS deck |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
-| Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest | measurement code, sizing and tests (requirements.txt) |
+| Python 3.11 | measurement code, sizing, layout and tests, with the packages pinned in requirements.txt |
 
-## 5 Layout of the repository
+## 7 Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
 | circuits/ | one hand-written SPICE subcircuit a block, the coil model and the top level |
-| benches/ | ngspice testbenches, their post scripts and the ripple command bench |
+| benches/ | ngspice testbenches, their post scripts, the command benches and the crossing corners |
+| layout/ | the gdstk script of the core, its CDL writer and its picture |
 | rapier/ | measurement code: raw files, phasors, compression, envelopes, S-parameters, sizing |
 | sizing/ | sizing decks and the generated gm/IC and fT tables |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with their own inputs in tests/cases |
-| doc/ | design review, design failures and bench times |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests, with their own inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | design review, design failures, mismatch, crossings, bench times and the layout picture |
