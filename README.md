@@ -63,30 +63,38 @@ power-down current in section 3 excludes it.
 
 The table below gives the figures of `signoff run signoff/rapier.toml`, as
 run by `.ci/run` on a clean clone, at the typical corner and as the worst of
-the five corners of the specification. The output stage is simulated from its
-extracted layout, and the other blocks from their schematics with estimated
-wire loads. The core's own configuration, `signoff run
-signoff/output_stage.toml`, ends in SIGNOFF PASS with the whole-circuit gain
-on the extracted core (core_gain) equal to the function row below.
+the five corners of the specification. In these runs the output stage is
+simulated from its extracted layout, and the other blocks from their
+schematics with estimated wire loads. The core's own configuration, `signoff
+run signoff/output_stage.toml`, ends in SIGNOFF PASS, with the whole-circuit
+gain on the extracted core (core_gain) equal to the function row. The last
+two columns give the same benches with the output stage as a schematic
+without wire loads (`signoff sim signoff/rapier.toml BENCH --corner
+tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic`). Extraction found
+448.8 fF of wiring capacitance in the core.
 
-| Row | Limit | tt | Worst | Worst at |
-|-----|-------|----|-------|----------|
-| Gain at 2.45 GHz, transient (function) | at least 17 dB | 24.39017 dB | 20.38563 dB | slow_hot |
-| Small-signal S21 at 2.45 GHz | at least 17 dB | 24.39323 dB | 20.42558 dB | slow_hot |
-| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000558 | 1.000000453 | fast_cold |
-| Output P1dB | at least 7 dBm | 10.00894 dBm | 8.52869 dBm | slow_cold |
-| PAE at P1dB | at least 12 % | 17.60912 % | 14.77208 % | slow_hot |
-| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.092518 deg | 1.648606 deg | slow_hot |
-| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.1093654 dB | 0.1531633 dB | slow_cold |
-| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4749407 us | 0.4823592 us | slow_hot |
-| Quiescent power | at most 65 mW (tt) | 51.84710 mW | | |
-| Mirror ratio error, 10 fixed-seed samples | at most 10 % | 4.652 % | | tt sample 2 |
-| Model P1dB against transistors | at most 0.5 dB | not built | | |
-| Peak collector voltage at P1dB (reported) | none | 1.782116 V | 1.98914 V | fast_hot |
-| EVM, 64-QAM OFDM on the model (stretch) | at most 4.4 % | not built | | |
-| Power-down current at 85 C (stretch) | at most 1 uA | 0.4296897 uA | 2.161005 uA | fast_cold, fast_hot |
-| Input match S11 (project row) | at most -10 dB | -18.39008 dB | -17.48931 dB | slow_hot |
-| IREF pin above ground (project row) | at least 0.2 V | 0.7601674 V | 0.5720964 V | slow_cold |
+| Row | Limit | Extracted, tt | Extracted, worst | Worst at | Schematic, tt | Schematic, worst |
+|-----|-------|---------------|------------------|----------|---------------|------------------|
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 24.39017 dB | 20.38563 dB | slow_hot | 24.31722 dB | 20.30707 dB |
+| Small-signal S21 at 2.45 GHz | at least 17 dB | 24.39323 dB | 20.42558 dB | slow_hot | 24.32171 dB | 20.34844 dB |
+| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000558 | 1.000000453 | fast_cold | 1.000000558 | 1.000000453 |
+| Output P1dB | at least 7 dBm | 10.00894 dBm | 8.52869 dBm | slow_cold | 10.13925 dBm | 8.617525 dBm |
+| PAE at P1dB | at least 12 % | 17.60912 % | 14.77208 % | slow_hot | 18.01748 % | 15.12200 % |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.092518 deg | 1.648606 deg | slow_hot | 0.9875764 deg | 1.610333 deg |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.1093654 dB | 0.1531633 dB | slow_cold | 0.1094241 dB | 0.1532699 dB |
+| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4749407 us | 0.4823592 us | slow_hot | 0.4749808 us | 0.4843331 us |
+| Quiescent power | at most 65 mW (tt) | 51.84710 mW | | | 51.84710 mW | |
+| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % | 4.652 % | | tt sample 2 | 4.648 % | |
+| Model P1dB against transistors | at most 0.5 dB | not built | | | | |
+| Peak collector voltage at P1dB (reported) | none | 1.782116 V | 1.98914 V | fast_hot | 1.79331 V | 2.009262 V |
+| EVM, 64-QAM OFDM on the model (stretch) | at most 4.4 % | not built | | | | |
+| Power-down current at 85 C (stretch) | at most 1 uA | 0.4296897 uA | 2.161005 uA | fast_cold, fast_hot | 0.4296886 uA | 2.161004 uA |
+| Input match S11 (project row) | at most -10 dB | -18.39008 dB | -17.48931 dB | slow_hot | -18.40796 dB | -17.51620 dB |
+| IREF pin above ground (project row) | at least 0.2 V | 0.7601674 V | 0.5720964 V | slow_cold | 0.7601674 V | 0.5720964 V |
+
+With the core extracted the IP reads 0.08 dB more gain at slow_hot, and
+0.09 dB less P1dB and 0.35 points less PAE at their worst corners. The DC
+figures do not move, since extraction adds capacitance only.
 
 The lowest mu in the band where the IP has gain, 0.5 to 10 GHz, is printed
 beside mu_min: 1.072014 at tt and 1.057812 at slow_hot, both at 10 GHz. The
@@ -141,8 +149,10 @@ below, from `signoff sim signoff/rapier.toml ripple --corner slow_cold
 |--------------------------|------|------|------|------|-------|-------|-------|
 | Output AM at slow_cold | 0.1278012 dB | 0.1306561 dB | 0.1335015 dB | 0.1391645 dB | 0.1531633 dB | 0.1669366 dB | 0.1804877 dB |
 
-The pin is stated for 10 pF, where every corner keeps at least 0.047 dB of
-margin. At 15 pF fast_cold, where the host capacitance matters most, reads
+The pin is stated for 10 pF, where the ripple bench of the sign-off run
+reads 0.1093654 dB at tt, 0.09187078 dB at slow_hot, 0.1531633 dB at
+slow_cold, 0.1415596 dB at fast_cold and 0.09862031 dB at fast_hot, so every
+corner keeps at least 0.046 dB of margin. At 15 pF fast_cold, where the host capacitance matters most, reads
 0.1670608 dB (`--corner fast_cold --at ciref=15p`), too close to the limit
 to state.
 
