@@ -38,7 +38,8 @@ The function bench of signoff/output_stage.toml takes the same time as in
 the table. `make` took 33 s and `make test` 4 min 1 s of wall time, the
 project venv included. Of the latter, the spec check of
 signoff/rapier.toml took 218 s, the planted faults 8 s, and DRC, LVS and
-extraction of the core 8 s.
+extraction of the core 8 s. `.ci/run` on a clean clone, with a copy of the
+locked files beside it, took 3 min 14 s.
 
 3 Settings that set the times
 =============================
