@@ -76,7 +76,7 @@ mismatch: venv
 
 # Shortest bench of each block at the crossings of the specification ranges,
 # outside CI. Each log keeps the figures that doc/crossings.rst records.
-CROSSINGS        := slow_cold_high fast_hot_low slow_fast_rc fast_slow_rc
+CROSSINGS        := slow_cold_high fast_hot_low slow_fast_rc fast_slow_rc fast_cold_low slow_hot_high
 CROSSING_BENCHES := function sparam bias ripple
 
 crossings: venv

@@ -5,7 +5,7 @@
 * (node pdsrc) and RF ports on rfin and rfout.
 
 .include circuits/rapier_driver.sp
-.param ciref=10p
+.param ciref=2p
 
 * ------------------------------------------------------------------------------
 * Package and host pins

@@ -18,12 +18,26 @@ xchoke3 vcc  c3   coil l=4n                                     ; 30 mA drops 18
 * ------------------------------------------------------------------------------
 xlout   c3   mo   coil l=1.6n
 xcsh    mo   gnd  cap_cmim w=29u l=29u                          ; 1.3 pF
-xcout   mo   rfout cap_cmim w=82u l=82u                         ; 10 pF DC block
+* 10 pF DC block in two halves, within the kit's largest MIM (MIM.g)
+xcout1  mo   rfout cap_cmim w=58u l=58u
+xcout2  mo   rfout cap_cmim w=58u l=58u
 
 * ------------------------------------------------------------------------------
 * Supply decap
 * ------------------------------------------------------------------------------
-xdecap  vcc  gnd  cap_cmim w=258u l=258u                        ; 100 pF
+* 101 pF in 75 um squares
+xdecap1  vcc  gnd  cap_cmim w=75u l=75u
+xdecap2  vcc  gnd  cap_cmim w=75u l=75u
+xdecap3  vcc  gnd  cap_cmim w=75u l=75u
+xdecap4  vcc  gnd  cap_cmim w=75u l=75u
+xdecap5  vcc  gnd  cap_cmim w=75u l=75u
+xdecap6  vcc  gnd  cap_cmim w=75u l=75u
+xdecap7  vcc  gnd  cap_cmim w=75u l=75u
+xdecap8  vcc  gnd  cap_cmim w=75u l=75u
+xdecap9  vcc  gnd  cap_cmim w=75u l=75u
+xdecap10 vcc  gnd  cap_cmim w=75u l=75u
+xdecap11 vcc  gnd  cap_cmim w=75u l=75u
+xdecap12 vcc  gnd  cap_cmim w=75u l=75u
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

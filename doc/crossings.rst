@@ -23,7 +23,13 @@ slow_cold_high ss      1.32 V  -20 C  wcs          wcs
 fast_hot_low   ff      1.08 V  85 C   bcs          bcs
 slow_fast_rc   ss      1.08 V  85 C   bcs          wcs
 fast_slow_rc   ff      1.32 V  -20 C  wcs          bcs
+fast_cold_low  ff      1.08 V  -20 C  bcs          bcs
+slow_hot_high  ss      1.32 V  85 C   wcs          wcs
 ============== ======= ======= ====== ============ ====
+
+The last two were added after a review of the changed design found the
+ripple row missed at fast_cold_low with 10 pF on IREF (doc/design_review.rst,
+G1).
 
 2 Runs
 ======
@@ -43,26 +49,40 @@ second run of the same command, because signoff's summary line rounds them.
 3 Results
 =========
 
-The table below gives every figure that a row judges, from the extracted
-output stage and the other blocks' schematics. Every row is met at every
-crossing, so no block needed mending and no case was added as a row.
+The tables below give every figure that a row judges, from the extracted
+output stage and the other blocks' schematics, with 2 pF on IREF. Every row
+is met at every crossing.
 
 ================= ============== ============== ============== ==============
 Figure            slow_cold_high fast_hot_low   slow_fast_rc   fast_slow_rc
 ================= ============== ============== ============== ==============
-gain_db           23.68174 dB    23.57876 dB    21.65994 dB    26.00525 dB
-s21_db            23.73161 dB    23.54891 dB    21.63022 dB    26.05437 dB
-s11_db            -18.93006 dB   -19.14851 dB   -18.17931 dB   -19.25734 dB
-mu_min            1.000000675    1.000000452    1.000000452    1.000000676
-mu_band_min       1.059383347    1.084673332    1.085716438    1.061618539
+gain_db           23.63576 dB    23.53721 dB    21.61922 dB    25.95931 dB
+s21_db            23.68584 dB    23.50716 dB    21.58931 dB    26.00863 dB
+s11_db            -18.94666 dB   -19.18565 dB   -18.21085 dB   -19.27267 dB
+mu_min            1.000000664    1.000000445    1.000000445    1.000000665
+mu_band_min       1.058509966    1.084255823    1.084903256    1.060764097
 power_mw          57.18915 mW    46.83032 mW    44.82021 mW    59.23447 mW
 iref_pin_v        0.8115393 V    0.7252818 V    0.6282681 V    0.9047636 V
-am_pp_db          0.09075346 dB  0.1305287 dB   0.1254377 dB   0.1043524 dB
+am_pp_db          0.06786992 dB  0.09979452 dB  0.09932248 dB  0.07680826 dB
 ================= ============== ============== ============== ==============
 
+================= ============== ==============
+Figure            fast_cold_low  slow_hot_high
+================= ============== ==============
+gain_db           26.47836 dB    20.72219 dB
+s21_db            26.44162 dB    20.76238 dB
+s11_db            -19.54823 dB   -17.56126 dB
+mu_min            1.000000444    1.000000666
+mu_band_min       1.090425461    1.057171888
+power_mw          44.62352 mW    57.52308 mW
+iref_pin_v        0.6658122 V    0.8685656 V
+am_pp_db          0.1695412 dB   0.04752762 dB
+================= ============== ==============
+
 The quiescent power row applies at tt alone and is shown for the supply
-current. The lowest gain, 21.65994 dB, comes with slow transistors against
-fast passives, 1.27 dB above slow_hot, whose passives are slow as well. The highest ripple, 0.1305287 dB
-at fast_hot_low, stays below the 0.1531633 dB of slow_cold. The mirror PMOS
-keep 0.2496 V of source-drain voltage at fast_hot_low and 0.2284 V at
-slow_fast_rc, against 0.148 V at slow_cold.
+current. The lowest gain, 20.72219 dB, comes at slow_hot_high, and the
+highest ripple, 0.1695412 dB at fast_cold_low, is the least margin of the
+design. That case is now a row of the project's own in CI
+(ripple_am_low_supply, fast_cold at 1.08 V), which reads the same figure.
+The mirror PMOS keep 0.170 V of source-drain voltage at fast_cold_low,
+against 0.148 V at slow_cold.

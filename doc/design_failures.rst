@@ -119,7 +119,7 @@ QR3 of 8 emitters brought the stage-3 deviation to 3.1 %, and QR2 of 6 the
 driver's to 3.1 %, but the worst sample at fast_hot was still 11.80 %. A
 stage-3 ballast of 55 ohm (25 mV) brought the deviation to 2.4 %, and the
 trimmed replica resistors centred the mean between tt and fast_hot. The
-worst of 100 samples is now 8.095 % at tt and 8.092 % at fast_hot
+worst of 100 samples is now 8.006 % at tt and 9.100 % at fast_hot
 (doc/mismatch.rst). The heavier ballast costs stage-3 gain, and PAE at tt
 fell from 18.6 % to 17.6 %. The alternative of 12 replica emitters with the
 13 mV ballast kept the PAE but took 55 mW at tt and left AM-PM at
@@ -135,8 +135,9 @@ above its level at chain P1dB at tt. Raising the driver to 10 mA gave
 current. Halving the feed resistor to 8.5 ohm gave back 65 mV of collector
 headroom and 5.54 dB of margin at tt, with the lowest mu from 0.5 to 10 GHz
 unchanged. A 4.3 ohm feed gave only 5.65 dB, so the 8.5 ohm resistor was
-kept. The margin stays under the 6 dB that the design review asks, and the
-chain P1dB meets its row with 1.53 dB to spare at slow_cold.
+kept. The margin stays under the 6 dB that the design review asks (5.50 dB
+at tt and 3.97 dB at slow_cold in the sign-off run), and the chain P1dB
+meets its row with 1.52 dB to spare at slow_cold.
 
 11 Probes inside the drawn core
 ===============================
@@ -148,8 +149,8 @@ stage-3 collector current from choke 3, the stage's base current from the
 drop across the base resistors (with a copy of one rsil in the bench for its
 value at the corner), and the QR3 current from the ref3 mirror output less
 that base current. The figures are emitter currents, and on the schematic at
-tt the stage-3 ratio error reads 0.798 % by either method. The compression bench takes Vce to ground for the same
-reason.
+tt the stage-3 ratio error reads 0.798 % by either method. The compression
+bench takes Vce to ground for the same reason.
 
 12 Open collector in the first drawn replica
 ============================================
@@ -195,7 +196,9 @@ power-down of the first bench, and the header needs about 100 us to settle
 at tt and 27 C after entering power-down (at slow_cold and -20 C it was
 still falling at 2 ms). The wake-up bench now starts from the DC power-down
 state and the powerdown bench reads there. Wake-up took 0.281 us at tt with
-the first bypasses and takes 0.475 us with the larger ones of section 13.
+the first bypasses. With the larger ones of section 13, and judged against
+the powered-on reference gain rather than the record's last sample, it takes
+0.478 us at tt and 0.509 us at slow_hot.
 
 16 Power-down current at the fast corners
 =========================================
@@ -206,3 +209,23 @@ off current (1.35 uA with L = 0.25 um) equals the subthreshold current of
 the mirror outputs into the grounded ref nodes. A header of L = 0.25 um at
 twice the width brought it to 1.569 uA, which still misses the row, so the
 0.13 um header was kept. The row stays listed as missed.
+
+17 Ripple at fast_cold on the low supply
+========================================
+
+With 10 pF on IREF the ripple row held at the five corners and at the four
+crossings, but fast transistors at -20 C on the 1.08 V supply read
+0.2114 dB. The cold, low supply leaves the mirror outputs 0.170 V of Vsd,
+and the fast process puts V_SG at 0.391 V, where the host capacitance's
+share of each rail step matters most. At that corner
+`signoff sim signoff/rapier.toml ripple --corner fast_cold --at vdd=1.08
+--at ciref=1p,2p,3p` reads 0.1642214, 0.1695412 and 0.1748390 dB. The pin is
+now stated for 2 pF, and a row of the project's own keeps the case.
+
+18 MIM devices over the kit's largest size
+==========================================
+
+The bias bypasses were drawn in the netlist as single cap_cmim devices of up
+to 707 um square, while the kit's rule MIM.g allows 5625 um^2 in one device.
+Every capacitor is now a bank of 75 um squares, which changed the total
+capacitance by less than 0.5 %.

@@ -40,10 +40,10 @@ The table below lists the findings of the plan review.
      - The driver collector is fed through its own Q = 6 choke and an
        8.5 ohm feed resistor. The driver runs at 8 mA (20 emitters at
        0.4 mA). The margin that the fix asks is not met: the driver's own
-       1 dB point lies 5.54 dB above its level at chain P1dB at tt and
-       4.00 dB at slow_cold, because the 25 mV stage-3 ballast of C8 costs
+       1 dB point lies 5.50 dB above its level at chain P1dB at tt and
+       3.97 dB at slow_cold, because the 25 mV stage-3 ballast of C8 costs
        stage-3 gain. More driver current did not help, since the driver
-       compresses at its collector swing. The chain P1dB holds 1.53 dB above
+       compresses at its collector swing. The chain P1dB holds 1.52 dB above
        its limit at every corner.
      - compression bench at every corner (driver_margin_db, p1db_dbm).
    * - R2
@@ -87,7 +87,7 @@ The table below lists the findings of the plan review.
      - The reference gate is bypassed to VCC with 750 pF (250 pF in the
        first circuit, where the plan's 2 % still moved the output 0.1 dB).
        A source header for power-down keeps that bypass charged, so wake-up
-       from the DC power-down state takes 0.475 us.
+       from the DC power-down state takes 0.478 us.
      - ripple bench at tt, then at every corner (am_pp_db).
    * - R8
      - The driver collector carries the ripple through a 10 pF DC block into
@@ -102,7 +102,7 @@ The table below lists the findings of the plan review.
      - serious
      - QR3 has 8 emitters and QR2 6, each a separate instance, with 25 mV
        of ballast and degeneration (the first circuit had 4 and 3, see C8).
-     - bias bench, ratio_error_pct over ten fixed-seed samples (4.652 %),
+     - bias bench, ratio_error_pct over ten fixed-seed samples (3.853 %),
        and `make mismatch` over 100 (doc/mismatch.rst).
    * - M1
      - The power-down bench subtracted a nominal IREF, so the 1 MOhm host
@@ -149,7 +149,7 @@ The table below lists the findings of the plan review.
      - minor
      - The QR3 ballast is trimmed from 55 ohm to 52 ohm and the QR2
        degeneration from 62.5 ohm to 59 ohm, which puts the mean ratio
-       error of 100 samples at -0.37 % (stage 3) at tt and +1.03 % at
+       error of 100 samples at -0.64 % (stage 3) at tt and +0.76 % at
        fast_hot.
      - bias bench at tt (ratio3_error_pct, 0.798 %); doc/mismatch.rst.
 
@@ -186,8 +186,8 @@ and were shown by the ripple bench on the first circuit.
        0.30 dB and 10 pF gave 0.43 dB at tt.
      - serious
      - The gate bypass is 750 pF, the pin table limits the host capacitance
-       to 10 pF and every bench carries 10 pF on IREF (1 pF in the first
-       circuit, see C1).
+       to 2 pF and every bench carries 2 pF on IREF (1 pF in the first
+       circuit, see C1 and G1).
      - ripple and wakeup benches at every corner (benches/harness.inc).
 
 4 Findings of the first circuit's benches
@@ -212,7 +212,7 @@ not foresee.
      - An rsil feed resistor between VCC and the choke damps the tank below
        the band (17 ohm at first, 8.5 ohm since R1 asked for headroom), and
        the stage-3 base loading is 6.7 ohm. The lowest mu from 0.5 to
-       10 GHz is 1.057812 (slow_hot).
+       10 GHz is 1.056903 (slow_hot).
      - sparam bench at every corner (mu_min).
    * - B2
      - At slow_cold the mirror outputs sit at 0.17 V while the reference
@@ -261,12 +261,12 @@ as it is now.
        driver feed 0.206 dB. At 0.13 V of Vsd in the ripple trough their
        output conductance and their gate-drain coupling both pass each rail
        step. The gate bypass is now 750 pF and the ref bypasses 500 and
-       750 pF, the pin is stated for 10 pF, and every bench carries 10 pF.
-       A longer mirror L (1 um) also helped but slowed wake-up from a long
-       power-down to 0.638 us at slow_cold, so it was not used.
-     - ripple bench at every corner with 10 pF (0.1531633 dB at slow_cold,
-       0.1415596 dB at fast_cold); the recorded host-capacitance sweep at
-       slow_cold in the README, section 4.
+       750 pF. A longer mirror L (1 um) also helped but slowed wake-up from
+       a long power-down to 0.638 us at slow_cold, so it was not used. The
+       pin was first stated for 10 pF, until G1 below brought it to 2 pF.
+     - ripple bench at every corner with 2 pF (0.1305604 dB at slow_cold)
+       and row ripple_am_low_supply (0.1695412 dB at fast_cold on 1.08 V);
+       the recorded host-capacitance sweep in the README, section 4.
    * - C2
      - Stage 3 works at its BVceo condition, and the peak collector voltage
        was reported without Vcb. Under a 3:1 load and 0 dBm of drive at
@@ -274,7 +274,7 @@ as it is now.
      - serious
      - The compression bench prints peak Vce and Vcb at P1dB and 3 dB above
        it, and over the sweep. At fast_hot, 3 dB above P1dB, they are
-       2.320 V and 1.595 V. The ruggedness run under a mismatched load comes
+       2.317 V and 1.593 V. The ruggedness run under a mismatched load comes
        with the datasheet and is listed in signoff/pending.
      - compression bench at every corner (vce_peak_v, vcb_peak_v,
        vce_peak_3db_v, vcb_peak_3db_v); ruggedness run (pending).
@@ -282,7 +282,7 @@ as it is now.
      - The input was not 50 ohm (S11 of -2.3 to -3.2 dB).
      - serious
      - A 2.09 pF series capacitor and a 4.68 nH shunt coil to ref2, with
-       the 92 ohm shunt kept as the pad. S11 is -17.49 dB or better at every
+       the 92 ohm shunt kept as the pad. S11 is -17.51 dB or better at every
        corner, and S21 at tt rose 0.4 dB.
      - sparam bench at every corner, row input_match (s11_db at most
        -10 dB).
@@ -308,14 +308,14 @@ as it is now.
      - mu_min showed no real margin, and the sweep stopped at 29.5 GHz.
      - minor
      - The sweep ends on 30 GHz, and the lowest mu from 0.5 to 10 GHz is
-       printed with its frequency: 1.057812 at slow_hot, at 10 GHz.
+       printed with its frequency: 1.056903 at slow_hot, at 10 GHz.
      - sparam bench at every corner (mu_band_min, mu_band_ghz, last_ghz).
    * - C8
      - The worst of ten samples was 8.0 %, and 100 samples at tt reached
        12.82 %.
      - minor
      - QR3 has 8 emitters, QR2 6, and the stage-3 ballast drops 25 mV. The
-       worst of 100 samples is 8.095 % at tt and 8.092 % at fast_hot.
+       worst of 100 samples is 8.006 % at tt and 9.100 % at fast_hot.
      - bias bench in CI (ten samples, with the spread printed by signoff);
        `make mismatch`, recorded in doc/mismatch.rst.
    * - C9
@@ -358,14 +358,14 @@ circuit. The table below lists those findings.
      - serious
      - The wake-up bench is a command bench: a powered-on run gives the
        reference gain, and a second run starts from the DC power-down state
-       (PD high from t = 0). Wake-up takes 0.4823592 us at slow_hot, the
+       (PD high from t = 0). Wake-up takes 0.5092497 us at slow_hot, the
        worst corner.
      - wakeup bench at every corner (settle_us, final_gain_error_db,
        off_gain_db).
    * - F3
      - A common-gate PMOS at the pin has no headroom at a 1.08 V rail.
      - serious
-     - Not used. The pin keeps its stated limit, now 10 pF.
+     - Not used. The pin keeps a stated limit, now 2 pF (G1).
      - this record; ripple bench at every corner.
    * - F4
      - The ideal host sink hid a compliance failure.
@@ -389,6 +389,52 @@ circuit. The table below lists those findings.
        samples at fast_hot was 9.83 %.
      - minor
      - Rerun with the output stage extracted: mu_min over 1 MHz to 30 GHz is
-       1.000000453 or more, at 1 MHz, at every corner, and the worst of 100
-       samples at fast_hot is 8.092 %.
+       1.000000445 or more, at 1 MHz, at every corner, and the worst of 100
+       samples at fast_hot is 9.100 %.
      - sparam bench at every corner; `make mismatch`.
+
+7 Review of the changed design
+==============================
+
+The design after C1 to C9 was reviewed by one reader who had no part in it,
+with runs of the extracted circuit on copies. The table below lists the
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Fast transistors at -20 C on the 1.08 V supply, a crossing inside the
+       specification's ranges that no corner or crossing run covered, gave
+       0.2114 dB of ripple AM with the 10 pF then stated for IREF. The pin
+       there combines the low Vsd of the cold, low supply with the low V_SG
+       of the fast process.
+     - serious
+     - The pin is stated for 2 pF and every bench carries 2 pF. A mirror L
+       of 1 um reached only 0.1972 dB there with 10 pF and slowed wake-up,
+       so it was not used. The case is kept as a row of the project's own.
+     - row ripple_am_low_supply (fast_cold at 1.08 V, 0.1695412 dB); the
+       sweep in the README, section 4.
+   * - G2
+     - The bias bypasses were single cap_cmim devices of up to 707 um
+       square, against the 5625 um^2 that the kit's rule MIM.g allows in one
+       device. The IP's 1.41 mm^2 of MIM is also 8 times the total that the
+       kit recommends for a whole chip (MIM.gR).
+     - minor
+     - Every capacitor is now built from repeated squares of 75 um or less.
+       The total area stays open, listed in signoff/pending.
+     - circuits/bias.sp and circuits/output_network.sp; DRC once those
+       blocks are drawn.
+   * - G3
+     - The wake-up settling was judged against the record's last sample,
+       which was still rising 0.013 dB below the reference at slow_cold.
+     - minor
+     - The 0.2 dB band is centred on the powered-on reference gain.
+     - tests/test_envelope.py::test_settle_judged_against_the_reference;
+       wakeup bench at every corner (0.5092497 us at slow_hot).

@@ -40,15 +40,18 @@ runs above on the circuit as it is now.
 ========= ========= ======== ========= ========= ========= ============
 Corner    Mirror    Mean     Std dev   Lowest    Highest   Worst sample
 ========= ========= ======== ========= ========= ========= ============
-tt        stage 3   -0.37 %  2.39 %    -6.11 %   +6.64 %
-tt        driver    -0.20 %  3.16 %    -8.10 %   +6.96 %   8.095402 %
-fast_hot  stage 3   +1.03 %  2.40 %    -4.74 %   +8.05 %
-fast_hot  driver    +0.91 %  3.15 %    -6.98 %   +8.09 %   8.091756 %
+tt        stage 3   -0.64 %  2.35 %    -5.63 %   +5.92 %
+tt        driver    -0.20 %  2.79 %    -7.35 %   +8.01 %   8.005766 %
+fast_hot  stage 3   +0.76 %  2.36 %    -4.26 %   +7.34 %
+fast_hot  driver    +0.92 %  2.78 %    -6.25 %   +9.10 %   9.099754 %
 ========= ========= ======== ========= ========= ========= ============
 
-The worst of 100 samples is 8.095402 % at tt (sample 98, driver) and
-8.091756 % at fast_hot (sample 23, driver), both under the 10 % limit. The
-ten samples of the sign-off run reach 4.652 % at tt.
+The worst of 100 samples is 8.005766 % at tt (sample 80, driver) and
+9.099754 % at fast_hot (sample 80, driver), both under the 10 % limit. The
+ten samples of the sign-off run reach 3.853 % at tt. A change of the
+netlist that adds or removes instances with a mismatch model moves every
+later draw of a seed, so the samples differ between revisions of the
+circuit, and the long run is repeated after each such change.
 
 3 Design
 ========

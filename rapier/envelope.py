@@ -63,7 +63,11 @@ def gain_envelope(t, v_in, v_out, frequency, t_start, t_stop):
 # ------------------------------------------------------------------------------
 
 def settle_time(t, gain_db, t_wake, reference_gain_db, tolerance_db=0.2):
-    """Time after t_wake from which the gain stays within tolerance of its end value."""
+    """Time after t_wake from which the gain stays within tolerance of the reference.
+
+    The band is centred on the reference gain of a powered-on run, not on the
+    record's last sample, which may still be creeping toward it.
+    """
     t = np.asarray(t, dtype=np.float64)
     gain = np.asarray(gain_db, dtype=np.float64)
     if t.ndim != 1 or t.shape != gain.shape or len(t) < 2:
@@ -85,13 +89,13 @@ def settle_time(t, gain_db, t_wake, reference_gain_db, tolerance_db=0.2):
                           f"of the expected {reference_gain_db:.3f} dB")
 
     first = int(np.searchsorted(t, t_wake, side="left"))
-    outside = np.nonzero(np.abs(gain[first:] - final) > tolerance_db)[0]
+    outside = np.nonzero(np.abs(gain[first:] - reference_gain_db) > tolerance_db)[0]
     if len(outside) == 0:
         return 0.0
 
     # Crossing of the band edge after the last excursion
     last = first + int(outside[-1])
-    edge = final + np.sign(gain[last] - final) * tolerance_db
+    edge = reference_gain_db + np.sign(gain[last] - reference_gain_db) * tolerance_db
     if np.isfinite(gain[last]):
         fraction = (gain[last] - edge) / (gain[last] - gain[last + 1])
     else:

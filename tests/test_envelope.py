@@ -115,6 +115,15 @@ def test_settle_from_below_and_above_are_equal():
     assert settle_time(t, falling, 1e-6, 10.0) == pytest.approx(0.98e-6, rel=1e-9)
 
 
+def test_settle_judged_against_the_reference():
+    # The record ends 0.1 dB short of the reference, still creeping up, so the
+    # band around the reference is entered later than one around the end.
+    t = np.linspace(0.0, 4e-6, 4001)
+    gain = np.interp(t, [0.0, 1e-6, 2e-6, 4e-6], [0.0, 0.0, 14.0, 14.9])
+    settled = settle_time(t, gain, 1e-6, 15.0)
+    assert settled == pytest.approx(1e-6 + 2e-6 * 0.8 / 0.9, rel=1e-6)
+
+
 def test_no_wake():
     t = np.linspace(0.0, 10e-6, 1001)
     with pytest.raises(NoWakeError):

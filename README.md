@@ -34,7 +34,7 @@ The IP has six pins.
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside |
 | VCC   | supply    | 1.08 to 1.32 V, reached through 0.5 ohm of package |
 | GND   | ground    | common emitter ground |
-| IREF  | input     | 200 uA sunk by the host, constant over temperature; at most 10 pF to ground |
+| IREF  | input     | 200 uA sunk by the host, constant over temperature, also in power-down; at most 2 pF to ground |
 | PD    | input     | power-down, CMOS level, high turns the IP off |
 
 IREF is the gate line of the PMOS mirror. The table below gives its voltage
@@ -51,13 +51,15 @@ least 0.2 V above ground, the compliance of a plain NMOS sink.
 | fast_hot  | 0.9647 V | 0.332 V |
 
 The host capacitance on IREF shares charge with the gate bypass on every
-rail step, so it is limited to 10 pF. Every bench carries 10 pF on the pin.
-At slow_cold, the corner that sets the limit, the ripple bench reads the
-output AM below against that capacitance (section 4).
+rail step, so it is limited to 2 pF. Every bench carries 2 pF on the pin.
+Section 4 gives the output AM under supply ripple against that capacitance
+at the corners that set the limit.
 
-The 200 uA reference keeps flowing in power-down. The reference diode stays
-at its V_SG so that wake-up needs no recharge of the gate line, and the
-power-down current in section 3 excludes it.
+The 200 uA reference must keep flowing in power-down. The reference diode
+stays at its V_SG so that wake-up needs no recharge of the gate line, and
+the power-down current in section 3 excludes the reference. A host that
+stops the reference in power-down must allow for the recharge of the 752 pF
+gate bypass on wake-up, which the wake-up figure does not include.
 
 ## 3 Results
 
@@ -75,47 +77,50 @@ tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic`). Extraction found
 
 | Row | Limit | Extracted, tt | Extracted, worst | Worst at | Schematic, tt | Schematic, worst |
 |-----|-------|---------------|------------------|----------|---------------|------------------|
-| Gain at 2.45 GHz, transient (function) | at least 17 dB | 24.39017 dB | 20.38563 dB | slow_hot | 24.31722 dB | 20.30707 dB |
-| Small-signal S21 at 2.45 GHz | at least 17 dB | 24.39323 dB | 20.42558 dB | slow_hot | 24.32171 dB | 20.34844 dB |
-| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000558 | 1.000000453 | fast_cold | 1.000000558 | 1.000000453 |
-| Output P1dB | at least 7 dBm | 10.00894 dBm | 8.52869 dBm | slow_cold | 10.13925 dBm | 8.617525 dBm |
-| PAE at P1dB | at least 12 % | 17.60912 % | 14.77208 % | slow_hot | 18.01748 % | 15.12200 % |
-| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.092518 deg | 1.648606 deg | slow_hot | 0.9875764 deg | 1.610333 deg |
-| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.1093654 dB | 0.1531633 dB | slow_cold | 0.1094241 dB | 0.1532699 dB |
-| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4749407 us | 0.4823592 us | slow_hot | 0.4749808 us | 0.4843331 us |
-| Quiescent power | at most 65 mW (tt) | 51.84710 mW | | | 51.84710 mW | |
-| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % | 4.652 % | | tt sample 2 | 4.648 % | |
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 24.34972 dB | 20.35638 dB | slow_hot | 24.27636 dB | 20.27761 dB |
+| Small-signal S21 at 2.45 GHz | at least 17 dB | 24.35272 dB | 20.39647 dB | slow_hot | 24.28077 dB | 20.31912 dB |
+| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000549 | 1.000000445 | fast_cold | 1.000000549 | 1.000000445 |
+| Output P1dB | at least 7 dBm | 10.01104 dBm | 8.522046 dBm | slow_cold | 10.14476 dBm | 8.610433 dBm |
+| PAE at P1dB | at least 12 % | 17.59974 % | 14.75432 % | slow_hot | 18.02483 % | 15.10643 % |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.083393 deg | 1.640619 deg | slow_hot | 0.9758312 deg | 1.601549 deg |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.08262771 dB | 0.1305604 dB | slow_cold | 0.08260184 dB | 0.1306051 dB |
+| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4782332 us | 0.5092497 us | slow_hot | 0.4802150 us | 0.5112465 us |
+| Quiescent power | at most 65 mW (tt) | 51.84711 mW | | | 51.84710 mW | |
+| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % | 3.852562 % | | tt sample 2 | 4.755951 % | |
 | Model P1dB against transistors | at most 0.5 dB | not built | | | | |
-| Peak collector voltage at P1dB (reported) | none | 1.782116 V | 1.98914 V | fast_hot | 1.79331 V | 2.009262 V |
+| Peak collector voltage at P1dB (reported) | none | 1.779370 V | 1.990329 V | fast_hot | 1.794262 V | 2.008751 V |
 | EVM, 64-QAM OFDM on the model (stretch) | at most 4.4 % | not built | | | | |
-| Power-down current at 85 C (stretch) | at most 1 uA | 0.4296897 uA | 2.161005 uA | fast_cold, fast_hot | 0.4296886 uA | 2.161004 uA |
-| Input match S11 (project row) | at most -10 dB | -18.39008 dB | -17.48931 dB | slow_hot | -18.40796 dB | -17.51620 dB |
+| Power-down current at 85 C (stretch) | at most 1 uA | 0.4296887 uA | 2.161007 uA | fast_cold, fast_hot | 0.4296887 uA | 2.161006 uA |
+| Input match S11 (project row) | at most -10 dB | -18.40766 dB | -17.50596 dB | slow_hot | -18.42576 dB | -17.53292 dB |
+| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB | | 0.1695412 dB | fast_cold, 1.08 V | | 0.1698539 dB |
 | IREF pin above ground (project row) | at least 0.2 V | 0.7601674 V | 0.5720964 V | slow_cold | 0.7601674 V | 0.5720964 V |
 
 With the core extracted the IP reads 0.08 dB more gain at slow_hot, and
-0.09 dB less P1dB and 0.35 points less PAE at their worst corners. The DC
+0.09 dB less P1dB and 0.35 points less PAE at their worst corners. The
+mirror ratio samples differ because the extracted netlist orders its devices
+differently, so each seed draws other values for them. The DC
 figures do not move, since extraction adds capacitance only.
 
 The lowest mu in the band where the IP has gain, 0.5 to 10 GHz, is printed
-beside mu_min: 1.072014 at tt and 1.057812 at slow_hot, both at 10 GHz. The
+beside mu_min: 1.071178 at tt and 1.056903 at slow_hot, both at 10 GHz. The
 compression bench also prints the peaks of stage 3. At P1dB the collector
-reaches 1.782 V at tt and 1.989 V at fast_hot, and the collector-base voltage
-0.980 V and 1.250 V. At 3 dB above P1dB, the peaks of an OFDM record 6 dB
-below P1dB, they are 2.320 V and 1.595 V at fast_hot. Over the whole sweep,
-which ends 10 to 15 dB above the input P1dB, Vcb reaches 2.897 V at
-fast_cold. The driver's own 1 dB compression lies 5.54 dB above its level at
-chain P1dB at tt and 4.00 dB at slow_cold.
+reaches 1.779 V at tt and 1.990 V at fast_hot, and the collector-base voltage
+0.980 V and 1.249 V. At 3 dB above P1dB, the peaks of an OFDM record 6 dB
+below P1dB, they are 2.317 V and 1.593 V at fast_hot. Over the whole sweep,
+which ends 10 to 15 dB above the input P1dB, Vcb reaches 2.893 V at
+fast_cold. The driver's own 1 dB compression lies 5.50 dB above its level at
+chain P1dB at tt and 3.97 dB at slow_cold.
 
-The S-parameters at 2.45 GHz are given below. The output is matched for
-power, not for S22.
+The S-parameters at 2.45 GHz are given below, with the core extracted. The
+output is matched for power, not for S22.
 
 | Corner    | S21 | S11 | S22 |
 |-----------|-----|-----|-----|
-| tt        | 24.39 dB | -18.39 dB | -1.26 dB |
-| slow_hot  | 20.43 dB | -17.49 dB | -0.94 dB |
-| slow_cold | 23.18 dB | -18.91 dB | -0.95 dB |
-| fast_cold | 27.14 dB | -19.42 dB | -1.51 dB |
-| fast_hot  | 23.95 dB | -19.19 dB | -1.58 dB |
+| tt        | 24.35 dB | -18.41 dB | -1.25 dB |
+| slow_hot  | 20.40 dB | -17.51 dB | -0.93 dB |
+| slow_cold | 23.14 dB | -18.93 dB | -0.95 dB |
+| fast_cold | 27.07 dB | -19.45 dB | -1.50 dB |
+| fast_hot  | 23.91 dB | -19.23 dB | -1.57 dB |
 
 Items still open, with their reasons, are listed in `signoff/pending`. The
 design review and its cover are in `doc/design_review.rst`, the failures met
@@ -141,20 +146,23 @@ judges, is not affected.
 | fast_cold | 3.798 mA | -0.1 % | 2.406 mA | +0.2 % | 0.405 V |
 | fast_hot  | 3.861 mA | +1.6 % | 2.450 mA | +2.1 % | 0.486 V |
 
-The supply ripple at slow_cold against the host capacitance on IREF is given
-below, from `signoff sim signoff/rapier.toml ripple --corner slow_cold
---samples 0 --at ciref=1p,2p,3p,5p,10p,15p,20p` on the extracted core.
+The output AM under supply ripple against the host capacitance on IREF is
+given below for the two corners that set the pin's limit, on the extracted
+core. The slow_cold row comes from `signoff sim signoff/rapier.toml ripple
+--corner slow_cold --samples 0 --at ciref=1p,2p,3p,5p,10p`, and the row at
+fast_cold on the 1.08 V supply from `signoff sim signoff/rapier.toml ripple
+--corner fast_cold --samples 0 --at vdd=1.08 --at ciref=1p,2p,3p`.
 
-| Host capacitance on IREF | 1 pF | 2 pF | 3 pF | 5 pF | 10 pF | 15 pF | 20 pF |
-|--------------------------|------|------|------|------|-------|-------|-------|
-| Output AM at slow_cold | 0.1278012 dB | 0.1306561 dB | 0.1335015 dB | 0.1391645 dB | 0.1531633 dB | 0.1669366 dB | 0.1804877 dB |
+| Host capacitance on IREF | 1 pF | 2 pF | 3 pF | 5 pF | 10 pF |
+|--------------------------|------|------|------|------|-------|
+| slow_cold | 0.1277135 dB | 0.1305604 dB | 0.1333980 dB | 0.1390455 dB | 0.1530052 dB |
+| fast_cold at 1.08 V | 0.1642214 dB | 0.1695412 dB | 0.1748390 dB | | |
 
-The pin is stated for 10 pF, where the ripple bench of the sign-off run
-reads 0.1093654 dB at tt, 0.09187078 dB at slow_hot, 0.1531633 dB at
-slow_cold, 0.1415596 dB at fast_cold and 0.09862031 dB at fast_hot, so every
-corner keeps at least 0.046 dB of margin. At 15 pF fast_cold, where the host capacitance matters most, reads
-0.1670608 dB (`--corner fast_cold --at ciref=15p`), too close to the limit
-to state.
+The pin is stated for 2 pF. There the ripple bench of the sign-off run reads
+0.08262771 dB at tt, 0.07554995 dB at slow_hot, 0.1305604 dB at slow_cold,
+0.0996062 dB at fast_cold and 0.06785296 dB at fast_hot, and the row of the
+project's own at fast_cold on the 1.08 V supply reads 0.1695412 dB, the
+least margin of the design (0.030 dB).
 
 ## 5 Core layout
 
@@ -167,9 +175,9 @@ kit's current-density rules. The core measures 110.0 um by 128.1 um
 (14091 um^2). It has no DRC error, matches its schematic in signoff's LVS and
 in the kit's KLayout LVS, and its extraction adds 448.8 fF of wiring
 capacitance (138.4 fF on c3, 45.7 fF on b3 and 28.9 fF on ref3, the rest on
-the resistor bodies). The MIM capacitors of the IP take 1.411 mm^2, of which
-the bias bypasses take 1.333 mm^2. The coils are lumped models outside the
-core.
+the resistor bodies). The MIM capacitors of the IP take 1.413 mm^2, of which
+the bias bypasses take 1.333 mm^2, all in squares of 75 um or less as the
+kit's rule MIM.g asks. The coils are lumped models outside the core.
 
 ![output_stage layout](doc/output_stage_layout.png)
 
