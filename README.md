@@ -190,8 +190,8 @@ make          # project venv, sizing report, core layout, function bench at tt
 make test     # pytest, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-From a fresh clone with an empty HOME, `make` took 33 s and `make test`
-4 min 1 s on the 8-core development machine, venv included. Outside CI,
+From a fresh clone with an empty HOME, `make` took 34 s and `make test`
+5 min 56 s on the 8-core development machine, venv included. Outside CI,
 `make mismatch` runs 100 fixed-seed samples of the bias bench at tt and
 fast_hot, `make crossings` runs the shortest bench of each block at the
 crossings of the specification ranges, `make bench BENCH=compression
