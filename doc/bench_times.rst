@@ -40,7 +40,8 @@ fast_cold on the 1.08 V supply. The function bench of
 signoff/output_stage.toml takes the same time as in the table. `make` took
 34 s and `make test` 5 min 56 s of wall time, the project venv included. Of
 the latter, the spec check of signoff/rapier.toml took 330 s, the planted
-faults 10 s, and DRC, LVS and extraction of the core 8 s. CI_TIME
+faults 10 s, and DRC, LVS and extraction of the core 8 s. `.ci/run` on a
+clean clone, with a copy of the locked files beside it, took 4 min 52 s.
 
 3 Settings that set the times
 =============================
