@@ -56,32 +56,32 @@ is met at every crossing.
 ================= ============== ============== ============== ==============
 Figure            slow_cold_high fast_hot_low   slow_fast_rc   fast_slow_rc
 ================= ============== ============== ============== ==============
-gain_db           23.63576 dB    23.53721 dB    21.61922 dB    25.95931 dB
-s21_db            23.68584 dB    23.50716 dB    21.58931 dB    26.00863 dB
-s11_db            -18.94666 dB   -19.18565 dB   -18.21085 dB   -19.27267 dB
+gain_db           23.63654 dB    23.53800 dB    21.61982 dB    25.96023 dB
+s21_db            23.68661 dB    23.50794 dB    21.58989 dB    26.00954 dB
+s11_db            -18.94629 dB   -19.18559 dB   -18.21077 dB   -19.27229 dB
 mu_min            1.000000664    1.000000445    1.000000445    1.000000665
-mu_band_min       1.058509966    1.084255823    1.084903256    1.060764097
+mu_band_min       1.058409762    1.084408969    1.084761807    1.060641782
 power_mw          57.18915 mW    46.83032 mW    44.82021 mW    59.23447 mW
 iref_pin_v        0.8115393 V    0.7252818 V    0.6282681 V    0.9047636 V
-am_pp_db          0.06786992 dB  0.09979452 dB  0.09932248 dB  0.07680826 dB
+am_pp_db          0.06787065 dB  0.09979763 dB  0.09932796 dB  0.07680912 dB
 ================= ============== ============== ============== ==============
 
 ================= ============== ==============
 Figure            fast_cold_low  slow_hot_high
 ================= ============== ==============
-gain_db           26.47836 dB    20.72219 dB
-s21_db            26.44162 dB    20.76238 dB
-s11_db            -19.54823 dB   -17.56126 dB
+gain_db           26.47909 dB    20.72306 dB
+s21_db            26.44233 dB    20.76324 dB
+s11_db            -19.54813 dB   -17.56098 dB
 mu_min            1.000000444    1.000000666
-mu_band_min       1.090425461    1.057171888
+mu_band_min       1.090654967    1.057086850
 power_mw          44.62352 mW    57.52308 mW
 iref_pin_v        0.6658122 V    0.8685656 V
-am_pp_db          0.1695412 dB   0.04752762 dB
+am_pp_db          0.1695346 dB   0.04753121 dB
 ================= ============== ==============
 
 The quiescent power row applies at tt alone and is shown for the supply
-current. The lowest gain, 20.72219 dB, comes at slow_hot_high, and the
-highest ripple, 0.1695412 dB at fast_cold_low, is the least margin of the
+current. The lowest gain, 20.72306 dB, comes at slow_hot_high, and the
+highest ripple, 0.1695346 dB at fast_cold_low, is the least margin of the
 design. That case is now a row of the project's own in CI
 (ripple_am_low_supply, fast_cold at 1.08 V), which reads the same figure.
 The mirror PMOS keep 0.170 V of source-drain voltage at fast_cold_low,

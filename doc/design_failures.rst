@@ -219,7 +219,7 @@ crossings, but fast transistors at -20 C on the 1.08 V supply read
 and the fast process puts V_SG at 0.391 V, where the host capacitance's
 share of each rail step matters most. At that corner
 `signoff sim signoff/rapier.toml ripple --corner fast_cold --at vdd=1.08
---at ciref=1p,2p,3p` reads 0.1642214, 0.1695412 and 0.1748390 dB. The pin is
+--at ciref=1p,2p,3p` reads 0.1642161, 0.1695346 and 0.1748321 dB. The pin is
 now stated for 2 pF, and a row of the project's own keeps the case.
 
 18 MIM devices over the kit's largest size
@@ -229,3 +229,14 @@ The bias bypasses were drawn in the netlist as single cap_cmim devices of up
 to 707 um square, while the kit's rule MIM.g allows 5625 um^2 in one device.
 Every capacitor is now a bank of 75 um squares, which changed the total
 capacitance by less than 0.5 %.
+
+19 Current density off the emitter and collector buses
+======================================================
+
+The first drawn core sized the collector and ground buses for 36 mA, but the
+ref3 trunk on Metal4 was 1 um wide for the 3.9 mA that the replicas and the
+stage's base draw at fast_hot, against 2 mA/um (JMAXM4), and each replica's
+diode link carried its 0.48 mA through 0.24 um of Metal1 (JMAXM1, 1 mA/um)
+and single vias rated 0.4 mA (JMAXVIA1, JMAXVIA2). The trunk is now 2 um,
+the link 0.6 um with two vias at each level. DRC and both LVS runs still
+pass, and extraction finds 454.6 fF of wiring against 448.8 fF before.

@@ -212,7 +212,7 @@ not foresee.
      - An rsil feed resistor between VCC and the choke damps the tank below
        the band (17 ohm at first, 8.5 ohm since R1 asked for headroom), and
        the stage-3 base loading is 6.7 ohm. The lowest mu from 0.5 to
-       10 GHz is 1.056903 (slow_hot).
+       10 GHz is 1.056820 (slow_hot).
      - sparam bench at every corner (mu_min).
    * - B2
      - At slow_cold the mirror outputs sit at 0.17 V while the reference
@@ -264,8 +264,8 @@ as it is now.
        750 pF. A longer mirror L (1 um) also helped but slowed wake-up from
        a long power-down to 0.638 us at slow_cold, so it was not used. The
        pin was first stated for 10 pF, until G1 below brought it to 2 pF.
-     - ripple bench at every corner with 2 pF (0.1305604 dB at slow_cold)
-       and row ripple_am_low_supply (0.1695412 dB at fast_cold on 1.08 V);
+     - ripple bench at every corner with 2 pF (0.1305595 dB at slow_cold)
+       and row ripple_am_low_supply (0.1695346 dB at fast_cold on 1.08 V);
        the recorded host-capacitance sweep in the README, section 4.
    * - C2
      - Stage 3 works at its BVceo condition, and the peak collector voltage
@@ -274,7 +274,7 @@ as it is now.
      - serious
      - The compression bench prints peak Vce and Vcb at P1dB and 3 dB above
        it, and over the sweep. At fast_hot, 3 dB above P1dB, they are
-       2.317 V and 1.593 V. The ruggedness run under a mismatched load comes
+       2.318 V and 1.594 V. The ruggedness run under a mismatched load comes
        with the datasheet and is listed in signoff/pending.
      - compression bench at every corner (vce_peak_v, vcb_peak_v,
        vce_peak_3db_v, vcb_peak_3db_v); ruggedness run (pending).
@@ -308,7 +308,7 @@ as it is now.
      - mu_min showed no real margin, and the sweep stopped at 29.5 GHz.
      - minor
      - The sweep ends on 30 GHz, and the lowest mu from 0.5 to 10 GHz is
-       printed with its frequency: 1.056903 at slow_hot, at 10 GHz.
+       printed with its frequency: 1.056820 at slow_hot, at 10 GHz.
      - sparam bench at every corner (mu_band_min, mu_band_ghz, last_ghz).
    * - C8
      - The worst of ten samples was 8.0 %, and 100 samples at tt reached
@@ -358,7 +358,7 @@ circuit. The table below lists those findings.
      - serious
      - The wake-up bench is a command bench: a powered-on run gives the
        reference gain, and a second run starts from the DC power-down state
-       (PD high from t = 0). Wake-up takes 0.5092497 us at slow_hot, the
+       (PD high from t = 0). Wake-up takes 0.5092488 us at slow_hot, the
        worst corner.
      - wakeup bench at every corner (settle_us, final_gain_error_db,
        off_gain_db).
@@ -419,7 +419,7 @@ findings.
      - The pin is stated for 2 pF and every bench carries 2 pF. A mirror L
        of 1 um reached only 0.1972 dB there with 10 pF and slowed wake-up,
        so it was not used. The case is kept as a row of the project's own.
-     - row ripple_am_low_supply (fast_cold at 1.08 V, 0.1695412 dB); the
+     - row ripple_am_low_supply (fast_cold at 1.08 V, 0.1695346 dB); the
        sweep in the README, section 4.
    * - G2
      - The bias bypasses were single cap_cmim devices of up to 707 um
@@ -437,4 +437,4 @@ findings.
      - minor
      - The 0.2 dB band is centred on the powered-on reference gain.
      - tests/test_envelope.py::test_settle_judged_against_the_reference;
-       wakeup bench at every corner (0.5092497 us at slow_hot).
+       wakeup bench at every corner (0.5092488 us at slow_hot).

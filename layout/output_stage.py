@@ -132,15 +132,18 @@ def build():
             vias(core, VIA1, (x - VIA_PITCH, x, x + VIA_PITCH), y - 1.13)
             rect(core, METAL2, x - 0.925, y - 1.25, x + 0.925, y + 3.1)
 
-        # Replica diode link, base strip to collector strip
+        # Replica diode link, base strip to collector strip. It carries the
+        # replica's 0.48 mA, so Metal1 is 0.6 um (JMAXM1) with two vias.
         x = centres[REPLICA]
-        rect(core, METAL1, x + 0.5, y - 1.25, x + 1.6, y - 1.01)
-        rect(core, METAL1, x + 0.5, y + 1.02, x + 1.6, y + 1.26)
-        rect(core, METAL1, x + 1.2, y - 1.25, x + 1.6, y + 1.26)
-        vias(core, VIA1, (x + 1.4,), y - 0.25)
-        rect(core, METAL2, x + 1.2, y - 0.8, x + 1.6, y - 0.1)
-        vias(core, VIA2, (x + 1.4,), y - 0.6)
-        rect(core, METAL3, x + 1.2, y - 2.3, x + 1.6, y - 0.4)
+        rect(core, METAL1, x + 0.5, y - 1.25, x + 1.8, y - 1.01)
+        rect(core, METAL1, x + 0.5, y + 1.02, x + 1.8, y + 1.62)
+        rect(core, METAL1, x + 1.2, y - 1.25, x + 1.8, y + 1.62)
+        vias(core, VIA1, (x + 1.4,), y - 0.2)
+        vias(core, VIA1, (x + 1.4,), y - 0.62)
+        rect(core, METAL2, x + 1.2, y - 0.8, x + 1.6, y + 0.05)
+        vias(core, VIA2, (x + 1.4,), y - 0.18)
+        vias(core, VIA2, (x + 1.4,), y - 0.62)
+        rect(core, METAL3, x + 1.2, y - 2.3, x + 1.6, y + 0.05)
 
         # --------------------------------------------------------------------
         # Base line
@@ -206,7 +209,8 @@ def build():
     rect(core, METAL2, right + 4.0, bottom, right + 4.0 + GROUND_SPINE, top)
     rect(core, METAL3, left - 7.0 - SPINE_W, 1.0, left - 7.0, top_row + 1.0 + ROW_BUS_W)
     rect(core, METAL2, left - 3.4, RESISTOR_TOP, left - 2.8, top)
-    rect(core, METAL4, left - 5.5, -11.4, left - 4.5, top)
+    # ref3 trunk, 3.9 mA at fast_hot needs 1.95 um by JMAXM4
+    rect(core, METAL4, left - 6.0, -11.4, left - 4.0, top)
 
     label(core, METAL3, "c3", left - 7.0 - SPINE_W / 2, top_row / 2)
     label(core, METAL2, "b3", left - 3.1, top_row / 2)

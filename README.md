@@ -73,26 +73,26 @@ gain on the extracted core (core_gain) equal to the function row. The last
 two columns give the same benches with the output stage as a schematic
 without wire loads (`signoff sim signoff/rapier.toml BENCH --corner
 tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic`). Extraction found
-448.8 fF of wiring capacitance in the core.
+454.6 fF of wiring capacitance in the core.
 
 | Row | Limit | Extracted, tt | Extracted, worst | Worst at | Schematic, tt | Schematic, worst |
 |-----|-------|---------------|------------------|----------|---------------|------------------|
-| Gain at 2.45 GHz, transient (function) | at least 17 dB | 24.34972 dB | 20.35638 dB | slow_hot | 24.27636 dB | 20.27761 dB |
-| Small-signal S21 at 2.45 GHz | at least 17 dB | 24.35272 dB | 20.39647 dB | slow_hot | 24.28077 dB | 20.31912 dB |
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 24.35054 dB | 20.35723 dB | slow_hot | 24.27636 dB | 20.27761 dB |
+| Small-signal S21 at 2.45 GHz | at least 17 dB | 24.35352 dB | 20.39730 dB | slow_hot | 24.28077 dB | 20.31912 dB |
 | Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000549 | 1.000000445 | fast_cold | 1.000000549 | 1.000000445 |
-| Output P1dB | at least 7 dBm | 10.01104 dBm | 8.522046 dBm | slow_cold | 10.14476 dBm | 8.610433 dBm |
-| PAE at P1dB | at least 12 % | 17.59974 % | 14.75432 % | slow_hot | 18.02483 % | 15.10643 % |
-| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.083393 deg | 1.640619 deg | slow_hot | 0.9758312 deg | 1.601549 deg |
-| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.08262771 dB | 0.1305604 dB | slow_cold | 0.08260184 dB | 0.1306051 dB |
-| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4782332 us | 0.5092497 us | slow_hot | 0.4802150 us | 0.5112465 us |
+| Output P1dB | at least 7 dBm | 10.00814 dBm | 8.519814 dBm | slow_cold | 10.14476 dBm | 8.610433 dBm |
+| PAE at P1dB | at least 12 % | 17.59009 % | 14.74709 % | slow_hot | 18.02483 % | 15.10643 % |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.083694 deg | 1.639451 deg | slow_hot | 0.9758312 deg | 1.601549 deg |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.08262964 dB | 0.1305595 dB | slow_cold | 0.08260184 dB | 0.1306051 dB |
+| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4782327 us | 0.5092488 us | slow_hot | 0.4802150 us | 0.5112465 us |
 | Quiescent power | at most 65 mW (tt) | 51.84711 mW | | | 51.84710 mW | |
 | Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % | 3.852562 % | | tt sample 2 | 4.755951 % | |
 | Model P1dB against transistors | at most 0.5 dB | not built | | | | |
-| Peak collector voltage at P1dB (reported) | none | 1.779370 V | 1.990329 V | fast_hot | 1.794262 V | 2.008751 V |
+| Peak collector voltage at P1dB (reported) | none | 1.779676 V | 1.990630 V | fast_hot | 1.794262 V | 2.008751 V |
 | EVM, 64-QAM OFDM on the model (stretch) | at most 4.4 % | not built | | | | |
-| Power-down current at 85 C (stretch) | at most 1 uA | 0.4296887 uA | 2.161007 uA | fast_cold, fast_hot | 0.4296887 uA | 2.161006 uA |
-| Input match S11 (project row) | at most -10 dB | -18.40766 dB | -17.50596 dB | slow_hot | -18.42576 dB | -17.53292 dB |
-| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB | | 0.1695412 dB | fast_cold, 1.08 V | | 0.1698539 dB |
+| Power-down current at 85 C (stretch) | at most 1 uA | 0.4296894 uA | 2.161007 uA | fast_cold, fast_hot | 0.4296887 uA | 2.161006 uA |
+| Input match S11 (project row) | at most -10 dB | -18.40726 dB | -17.50568 dB | slow_hot | -18.42576 dB | -17.53292 dB |
+| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB | | 0.1695346 dB | fast_cold, 1.08 V | | 0.1698539 dB |
 | IREF pin above ground (project row) | at least 0.2 V | 0.7601674 V | 0.5720964 V | slow_cold | 0.7601674 V | 0.5720964 V |
 
 With the core extracted the IP reads 0.08 dB more gain at slow_hot, and
@@ -102,12 +102,12 @@ differently, so each seed draws other values for them. The DC
 figures do not move, since extraction adds capacitance only.
 
 The lowest mu in the band where the IP has gain, 0.5 to 10 GHz, is printed
-beside mu_min: 1.071178 at tt and 1.056903 at slow_hot, both at 10 GHz. The
+beside mu_min: 1.071047 at tt and 1.056820 at slow_hot, both at 10 GHz. The
 compression bench also prints the peaks of stage 3. At P1dB the collector
-reaches 1.779 V at tt and 1.990 V at fast_hot, and the collector-base voltage
+reaches 1.780 V at tt and 1.991 V at fast_hot, and the collector-base voltage
 0.980 V and 1.249 V. At 3 dB above P1dB, the peaks of an OFDM record 6 dB
-below P1dB, they are 2.317 V and 1.593 V at fast_hot. Over the whole sweep,
-which ends 10 to 15 dB above the input P1dB, Vcb reaches 2.893 V at
+below P1dB, they are 2.318 V and 1.594 V at fast_hot. Over the whole sweep,
+which ends 10 to 15 dB above the input P1dB, Vcb reaches 2.881 V at
 fast_cold. The driver's own 1 dB compression lies 5.50 dB above its level at
 chain P1dB at tt and 3.97 dB at slow_cold.
 
@@ -155,13 +155,13 @@ fast_cold on the 1.08 V supply from `signoff sim signoff/rapier.toml ripple
 
 | Host capacitance on IREF | 1 pF | 2 pF | 3 pF | 5 pF | 10 pF |
 |--------------------------|------|------|------|------|-------|
-| slow_cold | 0.1277135 dB | 0.1305604 dB | 0.1333980 dB | 0.1390455 dB | 0.1530052 dB |
-| fast_cold at 1.08 V | 0.1642214 dB | 0.1695412 dB | 0.1748390 dB | | |
+| slow_cold | 0.1277129 dB | 0.1305595 dB | 0.1333970 dB | 0.1390441 dB | 0.1530033 dB |
+| fast_cold at 1.08 V | 0.1642161 dB | 0.1695346 dB | 0.1748321 dB | | |
 
 The pin is stated for 2 pF. There the ripple bench of the sign-off run reads
-0.08262771 dB at tt, 0.07554995 dB at slow_hot, 0.1305604 dB at slow_cold,
+0.08262964 dB at tt, 0.07554995 dB at slow_hot, 0.1305595 dB at slow_cold,
 0.0996062 dB at fast_cold and 0.06785296 dB at fast_hot, and the row of the
-project's own at fast_cold on the 1.08 V supply reads 0.1695412 dB, the
+project's own at fast_cold on the 1.08 V supply reads 0.1695346 dB, the
 least margin of the design (0.030 dB).
 
 ## 5 Core layout
@@ -173,9 +173,9 @@ each side, with the ballast, replica and base resistors in a strip under each
 row. The collector and ground spines are sized for 36 mA at 85 C by the
 kit's current-density rules. The core measures 110.0 um by 128.1 um
 (14091 um^2). It has no DRC error, matches its schematic in signoff's LVS and
-in the kit's KLayout LVS, and its extraction adds 448.8 fF of wiring
-capacitance (138.4 fF on c3, 45.7 fF on b3 and 28.9 fF on ref3, the rest on
-the resistor bodies). The MIM capacitors of the IP take 1.413 mm^2, of which
+in the kit's KLayout LVS, and its extraction adds 454.6 fF of wiring
+capacitance, most of it on c3, b3 and ref3 and the rest on the resistor
+bodies. The MIM capacitors of the IP take 1.413 mm^2, of which
 the bias bypasses take 1.333 mm^2, all in squares of 75 um or less as the
 kit's rule MIM.g asks. The coils are lumped models outside the core.
 
