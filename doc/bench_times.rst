@@ -24,23 +24,23 @@ The table below compares each bench at tt with its budget.
 ============ ======= ======= =============== =====
 Bench        Budget  tt      slowest corner  runs
 ============ ======= ======= =============== =====
-function     0.5 min 7.1 s   8.3 s           5
-sparam       0.5 min 2.4 s   5.3 s           5
-bias         0.5 min 1.8 s   3.1 s           15
+function     0.5 min 7.8 s   11.5 s          5
+sparam       0.5 min 2.7 s   7.6 s           5
+bias         0.5 min 1.8 s   3.8 s           15
 powerdown    0.5 min 0.7 s   0.7 s           5
-ripple       2.5 min 149 s   163 s           6
-compression  3 min   117 s   117 s           5
-wakeup       3 min   62 s    72 s            5
+ripple       2.5 min 154 s   182 s           6
+compression  3 min   109 s   126 s           5
+wakeup       3 min   82 s    82 s            5
 ============ ======= ======= =============== =====
 
-The ripple bench at fast_cold, 163 s in the parallel run, passes its
-2.5 min budget by 13 s. The bias bench runs ten fixed-seed mismatch samples
-beside its five corners, and the ripple bench runs once more for the row at
+The ripple bench at fast_cold, 182 s in the parallel run, passes its
+2.5 min budget by 32 s, and at tt by 4 s. The bias bench runs ten
+fixed-seed mismatch samples beside its five corners, and the ripple bench runs once more for the row at
 fast_cold on the 1.08 V supply. The function bench of
 signoff/output_stage.toml takes the same time as in the table. `make` took
-34 s and `make test` 5 min 56 s of wall time, the project venv included. Of
-the latter, the spec check of signoff/rapier.toml took 330 s, the planted
-faults 10 s, and DRC, LVS and extraction of the core 8 s. `.ci/run` on a
+34 s and `make test` 6 min 12 s of wall time, the project venv included. Of
+the latter, the spec check of signoff/rapier.toml took 342 s, the planted
+faults 11 s, and DRC, LVS and extraction of the core 9 s. `.ci/run` on a
 clean clone, with a copy of the locked files beside it, took 4 min 52 s.
 
 3 Settings that set the times

@@ -191,7 +191,7 @@ make test     # pytest, the kit's KLayout LVS, then signoff run on every configu
 ```
 
 From a fresh clone with an empty HOME, `make` took 34 s and `make test`
-5 min 56 s on the 8-core development machine, venv included. Outside CI,
+6 min 12 s on the 8-core development machine, venv included. Outside CI,
 `make mismatch` runs 100 fixed-seed samples of the bias bench at tt and
 fast_hot, `make crossings` runs the shortest bench of each block at the
 crossings of the specification ranges, `make bench BENCH=compression
