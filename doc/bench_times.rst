@@ -41,7 +41,7 @@ signoff/output_stage.toml takes the same time as in the table. `make` took
 34 s and `make test` 6 min 12 s of wall time, the project venv included. Of
 the latter, the spec check of signoff/rapier.toml took 342 s, the planted
 faults 11 s, and DRC, LVS and extraction of the core 9 s. `.ci/run` on a
-clean clone, with a copy of the locked files beside it, took 4 min 52 s.
+clean clone, with a copy of the locked files beside it, took 4 min 32 s.
 
 3 Settings that set the times
 =============================
