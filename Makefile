@@ -16,7 +16,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv views sizing tables layout lvs-klayout picture bench test pytest signoff mismatch crossings clean
+.PHONY: all venv views model sizing tables layout lvs-klayout picture bench test pytest signoff mismatch crossings clean
 
 all: views bench
 
@@ -34,7 +34,7 @@ venv: $(VENV)/stamp
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
-views: sizing layout
+views: sizing layout model
 
 sizing: venv
 	$(PYTHON) -m rapier.sizing report
@@ -42,6 +42,13 @@ sizing: venv
 # Rewrites the committed tables under sizing/tables from fresh ngspice runs
 tables: venv
 	$(PYTHON) -m rapier.sizing tables
+
+# Compiled envelope model for ngspice
+model: build/model/rapier_driver.osdi
+
+build/model/rapier_driver.osdi: model/rapier_driver.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout of the core
@@ -91,7 +98,7 @@ crossings: venv
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: pytest lvs-klayout signoff
+test: pytest model lvs-klayout signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

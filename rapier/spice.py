@@ -35,8 +35,8 @@ def harness():
     return "\n".join([f".include {project_root()}/benches/harness.inc"] + params)
 
 
-def spiceinit(folder):
-    """ngspice start-up file with the kit's OSDI models, one thread."""
+def spiceinit(folder, osdi=()):
+    """ngspice start-up file with the kit's OSDI models and OSDI, one thread."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
@@ -44,20 +44,29 @@ def spiceinit(folder):
         if not path.is_file():
             raise SimulationError(f"missing OSDI model {path}")
         lines.append(f"osdi {path}")
+    for path in osdi:
+        lines.append(f"osdi {Path(path).resolve()}")
     lines.append(f"setcs sourcepath = ( $sourcepath '{project_root()}' )")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(folder, name, body):
-    """Write NAME.sp around the signoff header and netlist, run it, return its plot."""
+def run(folder, name, body, circuit=True, osdi=()):
+    """Write NAME.sp, run it, return its plot.
+
+    With CIRCUIT the deck includes the signoff header and netlist, and OSDI
+    lists compiled models to load besides the kit's.
+    """
     folder = Path(folder)
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    spiceinit(folder)
+    includes = ""
+    if circuit:
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        includes = f".include {header}\n.include {netlist}\n"
+    spiceinit(folder, osdi)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    deck.write_text(f"* {name}\n{includes}{body}\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
@@ -72,3 +81,17 @@ def run(folder, name, body):
     if not raw.is_file():
         raise SimulationError(f"{deck} wrote no {raw.name}")
     return read_plot(raw)
+
+
+def compile_model(source, folder):
+    """Compile a Verilog-A model with OpenVAF into FOLDER, return the OSDI path."""
+    source = Path(source)
+    target = Path(folder) / f"{source.stem}.osdi"
+    try:
+        result = subprocess.run(["openvaf", str(source), "-o", str(target)],
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("openvaf not found on PATH") from None
+    if result.returncode != 0 or not target.is_file():
+        raise SimulationError(f"openvaf failed on {source}:\n{result.stdout}{result.stderr}")
+    return target

@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------------------
+# model.py    envelope model fitted to the transistors, and its EVM
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from rapier.bench import figure, note, run_dir
+from rapier.compression import p1db
+from rapier.model import Parameters, dbm_from_envelope, envelope_from_dbm, fit
+from rapier.spice import compile_model, project_root, run
+from rapier.sweep import power_sweep
+
+SOURCE = project_root() / "model" / "rapier_driver.va"
+
+# The fit runs up to 3 dB above the input P1dB, where the peaks of the OFDM
+# record 6 dB below P1dB reach.
+FIT_ABOVE_DB = 3.0
+
+# Input phase of the model sweep, so that both envelope inputs carry signal
+SWEEP_TURN = np.radians(30.0)
+HOLD       = 1e-9
+RAMP       = 10e-12
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+def pwl(times, values):
+    return " ".join(f"{t:.9e} {v:.9e}" for t, v in zip(times, values))
+
+
+def model_sweep(folder, osdi, parameters, pin_dbm):
+    """The compiled model stepped through the same input levels."""
+    envelope = envelope_from_dbm(pin_dbm) * np.exp(1j * SWEEP_TURN)
+    starts = HOLD * np.arange(len(envelope))
+    times = np.ravel(np.column_stack([starts + RAMP, starts + HOLD]))
+    held_i = np.repeat(envelope.real, 2)
+    held_q = np.repeat(envelope.imag, 2)
+    body = f"""
+{parameters.card()}
+* The default reltol leaves the Newton solution 0.1 % off at full drive
+vi      in_i  0     pwl(0 {envelope.real[0]:.9e} {pwl(times, held_i)})
+vq      in_q  0     pwl(0 {envelope.imag[0]:.9e} {pwl(times, held_q)})
+nmodel  in_i  in_q  out_i out_q envelope
+.option reltol=1e-6 vntol=1e-9
+.control
+tran {HOLD / 20} {starts[-1] + HOLD} 0 {HOLD / 20}
+write model_sweep.raw v(in_i) v(in_q) v(out_i) v(out_q)
+.endc
+"""
+    plot = run(folder, "model_sweep", body, circuit=False, osdi=[osdi])
+    t = plot.vector("time").real
+    middle = starts + HOLD / 2
+    sampled = {}
+    for name in ("v(in_i)", "v(in_q)", "v(out_i)", "v(out_q)"):
+        sampled[name] = np.interp(middle, t, plot.vector(name).real)
+    x = sampled["v(in_i)"] + 1j * sampled["v(in_q)"]
+    y = sampled["v(out_i)"] + 1j * sampled["v(out_q)"]
+    if np.max(np.abs(np.abs(x) - np.abs(envelope))) > 1e-6 * np.max(np.abs(envelope)):
+        raise SystemExit("model sweep input differs from the planned levels")
+    return dbm_from_envelope(np.abs(y)), np.degrees(np.unwrap(np.angle(y / x)))
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = run_dir()
+    osdi = compile_model(SOURCE, folder)
+
+    # Transistors
+    levels = power_sweep(folder)
+    pin, pout, phase = levels["pin_dbm"], levels["pout_dbm"], levels["phase_deg"]
+    point = p1db(pin, pout)
+
+    # Fit
+    result = fit(pin, pout, phase, point["pin_dbm"] + FIT_ABOVE_DB)
+    parameters = result.parameters
+
+    # Compiled model over the same levels
+    model_pout, model_phase = model_sweep(folder, osdi, parameters, pin)
+    model_point = p1db(pin, model_pout)
+
+    figure("p1db_error_db", abs(model_point["pout_dbm"] - point["pout_dbm"]))
+    figure("p1db_model_dbm", model_point["pout_dbm"])
+    figure("p1db_transistor_dbm", point["pout_dbm"])
+    figure("gain_db", 20 * np.log10(parameters.gain))
+    figure("a_sat_v", parameters.a_sat)
+    figure("rapp_p", parameters.p)
+    figure("alpha_rad_per_v2", parameters.alpha)
+    figure("beta_per_v2", parameters.beta)
+    figure("fit_top_dbm", result.top_dbm)
+    figure("fit_gain_error_db", result.gain_error_db)
+    figure("fit_phase_error_deg", result.phase_error_deg)
+    np.savez(folder / "model.npz", pin_dbm=pin, pout_dbm=pout, phase_deg=phase,
+             model_pout_dbm=model_pout, model_phase_deg=model_phase)
+
+
+if __name__ == "__main__":
+    main()
