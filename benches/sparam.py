@@ -3,22 +3,92 @@
 # Gain, match and stability from the S-parameter run
 # ==============================================================================
 
-import numpy as np
+import os
+import sys
+from pathlib import Path
 
-from rapier.bench import CARRIER_HZ, figure, load_all
+import numpy as np
+import skrf
+
+from rapier.bench import CARRIER_HZ, figure, load_all, note, run_dir
 from rapier.sparam import (mu_band_min, mu_min, mu_prime_min, network_from_raw,
-                           s_db_at)
+                           s_db_at, write_touchstone)
 
 FIRST_HZ = 1e6
 LAST_HZ  = 30e9
+CORE     = "output_stage"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set")
+    return value
+
+
+def kit_sections():
+    """Corner sections of the kit's model libraries, in the order of the deck as run."""
+    deck = run_dir() / "run.sp"
+    if not deck.is_file():
+        raise SystemExit(f"{deck} is missing")
+    sections = []
+    for line in deck.read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) == 3 and tokens[0].lower() == ".lib" and tokens[2] not in sections:
+            sections.append(tokens[2])
+    if not sections:
+        raise SystemExit(f"{deck} names no model library section")
+    return sections
+
+
+def core_view():
+    """'extracted layout' or 'schematic', from the cell headings of the bench netlist."""
+    for line in Path(environment("SIGNOFF_NETLIST")).read_text().splitlines():
+        if line == f"* {CORE}":
+            return "schematic"
+        if line.startswith(f"* {CORE}, extracted"):
+            return "extracted layout"
+    raise SystemExit(f"the bench netlist does not say how {CORE} was netlisted")
+
+
+def touchstone_comments(network):
+    corner = environment("SIGNOFF_CORNER")
+    return [
+        "rapier-driver, 2.45 GHz transmit driver amplifier in IHP SG13G2",
+        "Two-port S-parameters, port 1 RFIN, port 2 RFOUT, 50 ohm reference at both",
+        f"Corner {corner}: process {environment('SIGNOFF_PROCESS')}, "
+        f"supply {environment('SIGNOFF_VDD')} V, {environment('SIGNOFF_TEMP')} C",
+        f"Kit sections: {', '.join(kit_sections())}",
+        f"Core ({CORE}) from its {core_view()}, other blocks from their schematics",
+        "Supply to VCC through 0.5 ohm of package, IREF sinking 200 uA, PD low",
+        f"{len(network.f)} points from {network.f[0] / 1e6:.7g} MHz to {network.f[-1] / 1e9:.7g} GHz",
+        "Made by the sparam bench (benches/sparam.sp, post script benches/sparam.py)",
+    ]
+
+
+def check_sweep(network, source):
+    ends = network.f[[0, -1]]
+    if not np.allclose(ends, [FIRST_HZ, LAST_HZ], rtol=1e-9, atol=0):
+        raise SystemExit(f"{source} runs from {ends[0]:.10g} to {ends[1]:.10g} Hz, "
+                         f"not from {FIRST_HZ:.10g} to {LAST_HZ:.10g} Hz")
+
+
+def check_touchstone(paths):
+    """Read each Touchstone file back and check its ports and sweep."""
+    if not paths:
+        raise SystemExit("no Touchstone file to check")
+    for path in paths:
+        network = skrf.Network(path)
+        if network.nports != 2:
+            raise SystemExit(f"{path} holds {network.nports} ports, not 2")
+        check_sweep(network, path)
+        print(f"{path}: {len(network.f)} points from {network.f[0] / 1e6:.7g} MHz "
+              f"to {network.f[-1] / 1e9:.7g} GHz")
 
 
 def main():
     network = network_from_raw(*load_all("sparam"))
-    ends = network.f[[0, -1]]
-    if not np.allclose(ends, [FIRST_HZ, LAST_HZ], rtol=1e-9, atol=0):
-        raise SystemExit(f"sweep runs from {ends[0]:.10g} to {ends[1]:.10g} Hz, "
-                         f"not from {FIRST_HZ:.10g} to {LAST_HZ:.10g} Hz")
+    check_sweep(network, "sweep")
 
     mu, mu_frequency = mu_min(network)
     mu_band, mu_band_frequency = mu_band_min(network)
@@ -35,6 +105,13 @@ def main():
     figure("mu_prime_min", mu_prime, digits=10)
     figure("last_ghz", network.f[-1] / 1e9)
 
+    path = run_dir() / f"rapier_driver_{environment('SIGNOFF_CORNER')}.s2p"
+    write_touchstone(network, path, touchstone_comments(network))
+    note(f"Touchstone file {path.name}")
+
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["check"]:
+        check_touchstone(sys.argv[2:])
+    else:
+        main()

@@ -3,6 +3,8 @@
 # Two-port S-parameters and Edwards-Sinsky stability
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import skrf
 
@@ -152,3 +154,36 @@ def s_db_at(network, i, j, frequency_hz):
     if value == 0:
         return float("-inf")
     return float(20.0 * np.log10(abs(value)))
+
+
+# ------------------------------------------------------------------------------
+# Touchstone
+# ------------------------------------------------------------------------------
+
+def write_touchstone(network, path, comments=()):
+    """Write NETWORK to PATH as Touchstone 1.0 in real and imaginary parts.
+
+    Frequency and data go out at full precision, so the file must read back
+    equal to the network. It is read back here, and a mismatch is an error.
+    """
+    path = Path(path)
+    suffix = f".s{network.nports}p"
+    if path.suffix.lower() != suffix:
+        raise ValueError(f"{path}: a {network.nports}-port needs the suffix {suffix}")
+    if any("\n" in comment for comment in comments):
+        raise ValueError("a Touchstone comment must be one line")
+    z0 = np.asarray(network.z0)
+    if np.any(z0 != z0.flat[0]) or z0.flat[0].imag != 0:
+        raise ValueError("every port and frequency must share one real reference impedance")
+
+    copy = network.copy()
+    copy.frequency.unit = "Hz"
+    copy.comments = "\n".join(f" {comment}" for comment in comments)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_touchstone(str(path), skrf_comment=False, form="ri")
+
+    back = skrf.Network(str(path))
+    if not (np.array_equal(back.f, network.f) and np.array_equal(back.s, network.s)
+            and np.array_equal(back.z0, network.z0)):
+        raise ValueError(f"{path} does not read back as the network written")
+    return path

@@ -9,9 +9,10 @@ import numpy as np
 import pytest
 import skrf
 
+from benches.sparam import check_touchstone
 from rapier.raw import Plot, RawFileError, read_plot
 from rapier.sparam import (mu, mu_band_min, mu_min, mu_prime, mu_prime_min, network_from_raw,
-                           s_db_at)
+                           s_db_at, write_touchstone)
 
 
 def two_port(frequencies, s11, s12, s21, s22):
@@ -166,3 +167,62 @@ def test_s_db_interpolates_real_and_imaginary():
         s_db_at(network, 2, 1, 2.1e9)
     with pytest.raises(ValueError):
         s_db_at(network, 3, 1, 1.5e9)
+
+
+# ------------------------------------------------------------------------------
+# Touchstone
+# ------------------------------------------------------------------------------
+
+def test_attenuator_touchstone_round_trip(cases, tmp_path):
+    network = network_from_raw(read_plot(cases / "attenuator_sp.rawfile", "sp"))
+    path = write_touchstone(network, tmp_path / "attenuator.s2p",
+                            ["Matched 6 dB pi attenuator", "50 ohm"])
+    lines = path.read_text().splitlines()
+    assert lines[:2] == ["! Matched 6 dB pi attenuator", "! 50 ohm"]
+    assert lines[2].split() == ["#", "Hz", "S", "RI", "R", "50.0"]
+
+    back = skrf.Network(str(path))
+    np.testing.assert_array_equal(back.f, [1e9, 2e9, 3e9])
+    np.testing.assert_array_equal(back.s, network.s)
+    np.testing.assert_array_equal(back.z0, network.z0)
+    np.testing.assert_allclose(back.s[:, 1, 0], 0.5, atol=1e-12)
+
+
+def test_touchstone_keeps_port_order(tmp_path):
+    # S21 of 2 against S12 of 0.1, so swapped ports or a lost imaginary part show
+    network = two_port([1e6, 30e9], 0.6, [0.1, 0.3], [2.0, -1.5j], 0.4j)
+    back = skrf.Network(str(write_touchstone(network, tmp_path / "amplifier.s2p")))
+    np.testing.assert_array_equal(back.f, [1e6, 30e9])
+    np.testing.assert_array_equal(back.s[:, 1, 0], [2.0, -1.5j])
+    np.testing.assert_array_equal(back.s[:, 0, 1], [0.1, 0.3])
+    np.testing.assert_array_equal(back.s[:, 1, 1], [0.4j, 0.4j])
+
+
+def test_touchstone_refuses_bad_requests(tmp_path):
+    network = two_port([1e9, 2e9], 0.6, 0.1, 2.0, 0.4j)
+    with pytest.raises(ValueError):
+        write_touchstone(network, tmp_path / "amplifier.s1p")
+    with pytest.raises(ValueError):
+        write_touchstone(network, tmp_path / "amplifier.s2p", ["two\nlines"])
+    network.z0 = [50, 75]
+    with pytest.raises(ValueError):
+        write_touchstone(network, tmp_path / "amplifier.s2p")
+
+
+def test_touchstone_check(tmp_path, capsys):
+    good = write_touchstone(two_port([1e6, 1e9, 30e9], 0.6, 0.1, 2.0, 0.4j), tmp_path / "good.s2p")
+    check_touchstone([str(good)])
+    assert "3 points from 1 MHz to 30 GHz" in capsys.readouterr().out
+
+    short = write_touchstone(two_port([1e6, 1e9, 29.5e9], 0.6, 0.1, 2.0, 0.4j), tmp_path / "short.s2p")
+    with pytest.raises(SystemExit):
+        check_touchstone([str(good), str(short)])
+    with pytest.raises(SystemExit):
+        check_touchstone([])
+
+    garbled = tmp_path / "garbled.s2p"
+    garbled.write_text("\n".join(good.read_text().splitlines()[:3] + ["30000000000.0 0.6 0"]) + "\n")
+    with pytest.raises(ValueError):
+        check_touchstone([str(garbled)])
+    with pytest.raises(FileNotFoundError):
+        check_touchstone([str(tmp_path / "absent.s2p")])
