@@ -9,12 +9,14 @@ import math
 import os
 import shutil
 import string
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from rapier.raw import read_plot
+from rapier.spice import SimulationError, run_deck
 
 # ==============================================================================
 # Constants
@@ -344,10 +346,6 @@ def mirror_spread_pct(n_replica, n_stage, drop_v, temperature_c):
 # ngspice runs
 # ==============================================================================
 
-class SimulationError(RuntimeError):
-    pass
-
-
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
 
@@ -361,15 +359,6 @@ def prepare_run(condition):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-
-    osdi = root / "osdi"
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        "set ng_nomodcheck\n"
-        f"osdi {osdi / 'psp103.osdi'}\n"
-        f"osdi {osdi / 'r3_cmc.osdi'}\n"
-        f"osdi {osdi / 'mosvar.osdi'}\n"
-    )
     render(run_dir, "models.inc", models=root / "models", hbt=condition.hbt, mos=condition.mos,
            res=condition.res, cap=condition.cap, temperature=f"{condition.temperature_c:g}")
     return run_dir
@@ -380,71 +369,23 @@ def render(run_dir, name, **fields):
     (run_dir / name).write_text(template.substitute(fields))
 
 
-def run_ngspice(run_dir, deck, outputs):
-    for name in outputs:
-        (run_dir / name).unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, capture_output=True,
-                                text=True, timeout=900)
-    except FileNotFoundError:
-        raise SimulationError("ngspice not found on PATH") from None
-    log = result.stdout + result.stderr
-    (run_dir / (Path(deck).stem + ".log")).write_text(log)
-
-    # A "singular matrix" warning followed by completed gmin stepping is a
-    # converged operating point, so only failed stepping counts here.
-    problems = [line for line in log.splitlines()
-                if any(word in line.lower() for word in
-                       ("error", "fatal", "abort", "failed", "timestep too small", "no convergence",
-                        "iteration limit"))]
-    if result.returncode != 0 or problems:
-        detail = "\n".join(problems[:10]) or log[-2000:]
-        raise SimulationError(f"ngspice {deck} in {run_dir} failed (exit {result.returncode}):\n{detail}")
+def simulate(run_dir, deck, outputs):
+    """Run a sizing deck and return the plot of each raw file it writes."""
+    run_deck(run_dir, deck, outputs)
+    plots = []
     for name in outputs:
         path = run_dir / name
-        if not path.is_file() or path.stat().st_size == 0:
-            raise SimulationError(f"ngspice {deck} wrote no {name}")
+        plot = read_plot(path)
+        for key, values in plot.data.items():
+            if not np.all(np.isfinite(values)):
+                raise SimulationError(f"{path}: vector {key} holds a value that is not finite")
+        plots.append(plot)
+    return plots
 
 
-def read_wrdata(path, expected_rows=None):
-    # wrdata with wr_singlescale and wr_vecnames: one scale column, then one
-    # column per real vector and two (real, imaginary) per complex vector.
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 2:
-        raise SimulationError(f"{path}: no data")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise SimulationError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise SimulationError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: value not finite")
-    if expected_rows is not None and len(data) != expected_rows:
-        raise SimulationError(f"{path}: {len(data)} rows, expected {expected_rows}")
-
-    vectors = {"scale": data[:, 0]}
-    index = 1
-    while index < len(names):
-        name = names[index]
-        if index + 1 < len(names) and names[index + 1] == name:
-            vectors[name] = data[:, index] + 1j * data[:, index + 1]
-            index += 2
-        else:
-            vectors[name] = data[:, index]
-            index += 1
-    return vectors
-
-
-def vector(vectors, name, path):
-    if name not in vectors:
-        raise SimulationError(f"{path}: no vector {name}")
-    return vectors[name]
+def sweep(plot):
+    # The scale vector comes first in a raw file
+    return np.real(plot.vector(plot.names[0]))
 
 
 # ==============================================================================
@@ -452,19 +393,17 @@ def vector(vectors, name, path):
 # ==============================================================================
 
 def npn_bias_search(run_dir):
-    run_ngspice(run_dir, "npn13g2_dc.cir", ["npn13g2_dc.txt"])
-    path = run_dir / "npn13g2_dc.txt"
-    vectors = read_wrdata(path)
-    vbe = vectors["scale"]
+    plot, = simulate(run_dir, "npn13g2_dc.cir", ["npn13g2_dc.raw"])
+    vbe = sweep(plot)
     targets = np.geomspace(NPN_CURRENT_START, NPN_CURRENT_STOP, NPN_POINTS)
 
     points = []
     for source, vce in NPN_VCE.items():
-        current = -vector(vectors, f"i({source})", path)
+        current = -plot.vector(f"i({source})")
         if np.any(current <= 0) or np.any(np.diff(current) <= 0):
-            raise SimulationError(f"{path}: collector current at Vce {vce} V is not rising with Vbe")
+            raise SimulationError(f"{run_dir}: collector current at Vce {vce} V is not rising with Vbe")
         if not (current[0] < targets[0] and targets[-1] < current[-1]):
-            raise SimulationError(f"{path}: Vbe sweep does not cover the current range at Vce {vce} V")
+            raise SimulationError(f"{run_dir}: Vbe sweep does not cover the current range at Vce {vce} V")
         for target in targets:
             points.append((vce, float(np.interp(math.log(target), np.log(current), vbe)), target))
     return points
@@ -491,33 +430,31 @@ def npn_small_signal(run_dir, points):
 
     render(run_dir, "npn13g2_ac.cir", devices="\n".join(devices),
            op_vectors=" ".join(op_vectors), ac_vectors=" ".join(ac_vectors))
-    run_ngspice(run_dir, "npn13g2_ac.cir", ["npn13g2_op.txt", "npn13g2_ac.txt"])
-    op_path = run_dir / "npn13g2_op.txt"
-    ac_path = run_dir / "npn13g2_ac.txt"
-    op = read_wrdata(op_path, expected_rows=1)
-    ac = read_wrdata(ac_path)
-    frequency = np.real(ac["scale"])
+    op, ac = simulate(run_dir, "npn13g2_ac.cir", ["npn13g2_op.raw", "npn13g2_ac.raw"])
+    if op.points != 1:
+        raise SimulationError(f"{run_dir}: operating point plot holds {op.points} points")
+    frequency = sweep(ac)
     small_signal = int(np.argmin(np.abs(np.log(frequency / NPN_SMALL_SIGNAL_HZ))))
 
     # Figures per bias point
     rows = []
     for n, (vce, vbe, target) in enumerate(points):
-        ic = -vector(op, f"i(vca{n})", op_path)[0]
-        ib = -vector(op, f"i(vba{n})", op_path)[0]
-        twin = -vector(op, f"i(vco{n})", op_path)[0]
+        ic = -op.vector(f"i(vca{n})")[0]
+        ib = -op.vector(f"i(vba{n})")[0]
+        twin = -op.vector(f"i(vco{n})")[0]
         if abs(ic / target - 1.0) > 0.01 or abs(twin / ic - 1.0) > 1e-3:
-            raise SimulationError(f"{op_path}: bias point {n} gives {ic:.4g} A and {twin:.4g} A "
+            raise SimulationError(f"{run_dir}: bias point {n} gives {ic:.4g} A and {twin:.4g} A "
                                   f"against {target:.4g} A")
 
         # AC base current is 1 A, so h21 is the collector current itself.
-        h21 = -vector(ac, f"i(vca{n})", ac_path)
-        y21 = h21 / vector(ac, f"v(bq{n})", ac_path)
-        y22 = -vector(ac, f"i(vco{n})", ac_path)
+        h21 = -ac.vector(f"i(vca{n})")
+        y21 = h21 / ac.vector(f"v(bq{n})")
+        y22 = -ac.vector(f"i(vco{n})")
 
         slope = np.gradient(np.log(np.abs(h21)), np.log(frequency))
         index = int(np.argmin(np.abs(slope[1:-1] + 1.0))) + 1
         if abs(slope[index] + 1.0) > NPN_SLOPE_TOLERANCE:
-            raise SimulationError(f"{ac_path}: no -20 dB/decade region in h21 for bias point {n}")
+            raise SimulationError(f"{run_dir}: no -20 dB/decade region in h21 for bias point {n}")
         ft = frequency[index] * abs(h21[index])
 
         # The thermal node is frozen at 1 GHz. Well below ~100 MHz the kit's
@@ -528,7 +465,7 @@ def npn_small_signal(run_dir, points):
             "vce_V": vce,
             "ic_mA": ic * 1e3,
             "ib_uA": ib * 1e6,
-            "vbe_V": vector(op, f"v(bq{n})", op_path)[0],
+            "vbe_V": op.vector(f"v(bq{n})")[0],
             "beta": ic / ib,
             "gm_mS": gm * 1e3,
             "gm_over_ic_per_V": gm / ic,
@@ -555,13 +492,12 @@ def make_npn_table(condition):
 def make_pmos_table(condition):
     run_dir = BUILD_DIR / condition.name
     render(run_dir, "pmos_lv_dc.cir")
-    run_ngspice(run_dir, "pmos_lv_dc.cir", ["pmos_lv_dc.txt"])
-    path = run_dir / "pmos_lv_dc.txt"
-    vectors = read_wrdata(path)
+    plot, = simulate(run_dir, "pmos_lv_dc.cir", ["pmos_lv_dc.raw"])
+    path = run_dir / "pmos_lv_dc.raw"
 
     # Grid
-    vsd = vectors["scale"]
-    vsg = vector(vectors, "v(vdd)", path) - vector(vectors, "v(g)", path)
+    vsd = sweep(plot)
+    vsg = plot.vector("v(vdd)") - plot.vector("v(g)")
     vds_steps = int(np.argmax(np.diff(vsd) < 0)) + 1
     if len(vsd) % vds_steps:
         raise SimulationError(f"{path}: {len(vsd)} rows do not form a V_SG by |Vds| grid")
@@ -579,10 +515,10 @@ def make_pmos_table(condition):
     rows = []
     for number, length in enumerate(PMOS_LENGTHS_UM, start=1):
         device = f"@n.xm{number}.nsg13_lv_pmos"
-        drain = vector(vectors, f"i(vd{number})", path).reshape(shape)
-        gm = vector(vectors, f"{device}[gm]", path).reshape(shape)
-        gds = vector(vectors, f"{device}[gds]", path).reshape(shape)
-        cgg = vector(vectors, f"{device}[cgg]", path).reshape(shape)
+        drain = plot.vector(f"i(vd{number})").reshape(shape)
+        gm = plot.vector(f"{device}[gm]").reshape(shape)
+        gds = plot.vector(f"{device}[gds]").reshape(shape)
+        cgg = plot.vector(f"{device}[cgg]").reshape(shape)
         squares = PMOS_WIDTH_UM / length
 
         for vsg_row in PMOS_VSG_ROWS:

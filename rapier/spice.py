@@ -1,6 +1,6 @@
 # ==============================================================================
 # spice.py
-# Deck writing and ngspice runs for command benches
+# Deck writing and ngspice runs for benches and sizing
 # ==============================================================================
 
 import os
@@ -9,7 +9,8 @@ from pathlib import Path
 
 from rapier.raw import read_plot
 
-ERROR_WORDS = ("error", "fatal", "aborted", "timestep too small", "no convergence")
+ERROR_WORDS = ("error", "fatal", "abort", "failed", "timestep too small", "no convergence",
+               "iteration limit")
 
 
 class SimulationError(RuntimeError):
@@ -48,6 +49,42 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def run_deck(folder, deck, outputs):
+    """Run the deck file DECK in FOLDER and check its log and the files it must write.
+
+    The outputs are removed first, so that a file left by an earlier run
+    cannot stand in for a missing one.
+    """
+    folder = Path(folder)
+    deck = folder / deck
+    if not deck.is_file():
+        raise SimulationError(f"{deck} is missing")
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    spiceinit(folder)
+
+    log = folder / f"{deck.stem}.log"
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise SimulationError("ngspice not found on PATH") from None
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+
+    # A singular-matrix warning followed by completed gmin or source stepping
+    # is a converged operating point, so warning lines do not count.
+    for line in log.read_text(errors="replace").lower().splitlines():
+        if any(word in line for word in ERROR_WORDS) and "warning" not in line:
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
+
+    for name in outputs:
+        path = folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"{deck} wrote no {name}")
+
+
 def run(folder, name, body):
     """Write NAME.sp around the signoff header and netlist, run it, return its plot."""
     folder = Path(folder)
@@ -55,20 +92,7 @@ def run(folder, name, body):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace").lower()
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    for line in text.splitlines():
-        if any(word in line for word in ERROR_WORDS) and "warning" not in line:
-            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
-    raw = folder / f"{name}.raw"
-    if not raw.is_file():
-        raise SimulationError(f"{deck} wrote no {raw.name}")
-    return read_plot(raw)
+    run_deck(folder, deck.name, [f"{name}.raw"])
+    return read_plot(folder / f"{name}.raw")

@@ -13,11 +13,9 @@ ${devices}
 
 .control
 op
-set wr_singlescale
-set wr_vecnames
-wrdata npn13g2_op.txt ${op_vectors}
+write npn13g2_op.raw ${op_vectors}
 ac dec 20 100meg 100g
-wrdata npn13g2_ac.txt ${ac_vectors}
+write npn13g2_ac.raw ${ac_vectors}
 .endc
 
 .end

@@ -15,9 +15,7 @@ xq12  c12  b  0  0  npn13G2 Nx=1
 
 .control
 dc vbe 0.55 1.15 0.5m
-set wr_singlescale
-set wr_vecnames
-wrdata npn13g2_dc.txt i(vc09) i(vc12)
+write npn13g2_dc.raw i(vc09) i(vc12)
 .endc
 
 .end

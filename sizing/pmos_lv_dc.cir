@@ -41,9 +41,7 @@ save v(vdd) v(g) i(vd1) i(vd2) i(vd3) i(vd4)
 + @n.xm3.nsg13_lv_pmos[gm] @n.xm3.nsg13_lv_pmos[gds] @n.xm3.nsg13_lv_pmos[cgg]
 + @n.xm4.nsg13_lv_pmos[gm] @n.xm4.nsg13_lv_pmos[gds] @n.xm4.nsg13_lv_pmos[cgg]
 dc vsd 0 1.2 5m vsg 0 1.2 5m
-set wr_singlescale
-set wr_vecnames
-wrdata pmos_lv_dc.txt v(vdd) v(g) i(vd1) i(vd2) i(vd3) i(vd4)
+write pmos_lv_dc.raw v(vdd) v(g) i(vd1) i(vd2) i(vd3) i(vd4)
 + @n.xm1.nsg13_lv_pmos[gm] @n.xm1.nsg13_lv_pmos[gds] @n.xm1.nsg13_lv_pmos[cgg]
 + @n.xm2.nsg13_lv_pmos[gm] @n.xm2.nsg13_lv_pmos[gds] @n.xm2.nsg13_lv_pmos[cgg]
 + @n.xm3.nsg13_lv_pmos[gm] @n.xm3.nsg13_lv_pmos[gds] @n.xm3.nsg13_lv_pmos[cgg]

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from rapier import sizing
+from rapier.raw import RawFileError
 
 
 # ------------------------------------------------------------------------------
@@ -148,3 +149,50 @@ def test_specific_current_and_width():
     assert sizing.pmos_width_for(0.2e-3, 1.0, 2.0, table) == pytest.approx(500, rel=0.005)
     with pytest.raises(sizing.TableError):
         sizing.pmos_width_for(0.2e-3, 2.0, 1.0, table)
+
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+DC_RAW = """Title: sizing case
+Date: none
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\ti(vc09)\tcurrent
+Values:
+ 0\t0.5
+\t-1e-06
+ 1\t0.6
+\t{last}
+"""
+
+
+@pytest.fixture
+def no_ngspice(monkeypatch):
+    monkeypatch.setattr(sizing, "run_deck", lambda folder, deck, outputs: None)
+
+
+def test_sweep_and_vector_from_raw(tmp_path, no_ngspice):
+    (tmp_path / "dc.raw").write_text(DC_RAW.format(last="-3e-05"))
+    plot, = sizing.simulate(tmp_path, "dc.cir", ["dc.raw"])
+    np.testing.assert_array_equal(sizing.sweep(plot), [0.5, 0.6])
+    np.testing.assert_array_equal(-plot.vector("i(vc09)"), [1e-6, 3e-5])
+
+
+def test_non_finite_output_fails(tmp_path, no_ngspice):
+    (tmp_path / "dc.raw").write_text(DC_RAW.format(last="nan"))
+    with pytest.raises(sizing.SimulationError, match="not finite"):
+        sizing.simulate(tmp_path, "dc.cir", ["dc.raw"])
+
+
+def test_garbled_output_fails(tmp_path, no_ngspice):
+    (tmp_path / "dc.raw").write_text(DC_RAW.format(last="-3e-05").replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(RawFileError):
+        sizing.simulate(tmp_path, "dc.cir", ["dc.raw"])
+    with pytest.raises(RawFileError):
+        sizing.simulate(tmp_path, "dc.cir", ["absent.raw"])

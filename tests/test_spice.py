@@ -5,7 +5,24 @@
 
 import pytest
 
-from rapier.spice import SimulationError, harness
+from rapier.raw import read_plot
+from rapier.spice import SimulationError, harness, run_deck
+
+DIVIDER = """* divider
+v1   in   0    dc 1
+r1   in   out  1k
+r2   out  0    3k
+.control
+op
+write {output} v(out)
+.endc
+.end
+"""
+
+
+def divider(folder, output="divider.raw"):
+    (folder / "divider.cir").write_text(DIVIDER.format(output=output))
+    return "divider.cir"
 
 
 def test_header_parameters_follow_harness(tmp_path, monkeypatch):
@@ -21,3 +38,34 @@ def test_missing_header_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimulationError):
         harness()
+
+
+# ------------------------------------------------------------------------------
+# Deck runs
+# ------------------------------------------------------------------------------
+
+def test_deck_runs_and_writes_raw(tmp_path):
+    run_deck(tmp_path, divider(tmp_path), ["divider.raw"])
+    assert (tmp_path / ".spiceinit").is_file()
+    assert (tmp_path / "divider.log").is_file()
+    plot = read_plot(tmp_path / "divider.raw")
+    assert plot.vector("v(out)")[0] == pytest.approx(0.75, abs=1e-9)
+
+
+def test_stale_output_does_not_pass(tmp_path):
+    (tmp_path / "divider.raw").write_text("left by an earlier run")
+    with pytest.raises(SimulationError, match="wrote no divider.raw"):
+        run_deck(tmp_path, divider(tmp_path, output="other.raw"), ["divider.raw"])
+    assert not (tmp_path / "divider.raw").exists()
+
+
+def test_error_in_log_fails(tmp_path):
+    (tmp_path / "divider.cir").write_text(DIVIDER.format(output="divider.raw")
+                                          .replace("v(out)", "v(absent)"))
+    with pytest.raises(SimulationError, match="error"):
+        run_deck(tmp_path, "divider.cir", ["divider.raw"])
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        run_deck(tmp_path, "absent.cir", ["absent.raw"])
