@@ -1,4 +1,8 @@
 * bias    quiescent currents, mirror ratios, replica headroom and IREF compliance
+* ------------------------------------------------------------------------------
+* bias.sp    quiescent currents, mirror ratios and IREF compliance
+* ------------------------------------------------------------------------------
+
 .include benches/harness.inc
 
 vsup    sup   0     {vdd}

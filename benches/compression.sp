@@ -1,4 +1,8 @@
 * compression    stepped-amplitude transient, -55 to 0 dBm in 1 dB steps
+* ------------------------------------------------------------------------------
+* compression.sp    stepped-amplitude transient for P1dB, PAE and AM-PM
+* ------------------------------------------------------------------------------
+
 .include benches/harness.inc
 
 .param fc=2.45e9

@@ -1,4 +1,8 @@
 * function    whole-circuit gain at 2.45 GHz, -45 dBm tone
+* ------------------------------------------------------------------------------
+* function.sp    whole-circuit gain at 2.45 GHz
+* ------------------------------------------------------------------------------
+
 .include benches/harness.inc
 
 .param fc=2.45e9

@@ -1,4 +1,8 @@
 * powerdown    steady supply current in power-down, IREF pin current removed
+* ------------------------------------------------------------------------------
+* powerdown.sp    supply current in power-down
+* ------------------------------------------------------------------------------
+
 .include benches/harness.inc
 
 vsup    sup   0     {vdd}

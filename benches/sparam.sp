@@ -1,4 +1,8 @@
 * sparam    small-signal S-parameters from 1 MHz to 30 GHz
+* ------------------------------------------------------------------------------
+* sparam.sp    small-signal S-parameters from 1 MHz to 30 GHz
+* ------------------------------------------------------------------------------
+
 .include benches/harness.inc
 
 vsup    sup   0     {vdd}

@@ -1,8 +1,6 @@
-* kit model libraries and temperature for one sizing condition
-* ==============================================================================
-* models.inc
-* Corner libraries, filled in by rapier.sizing
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* models.inc    kit corner libraries and temperature, filled in by rapier.sizing
+* ------------------------------------------------------------------------------
 
 .lib ${models}/cornerHBT.lib   ${hbt}
 .lib ${models}/cornerMOSlv.lib ${mos}

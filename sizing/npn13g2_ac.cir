@@ -1,8 +1,7 @@
 * npn13G2 single emitter, small-signal h21, y21 and y22 at set bias points
-* ==============================================================================
-* npn13g2_ac.cir
-* Operating point and AC sweep per bias point
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* npn13g2_ac.cir    operating point and AC sweep per bias point
+* ------------------------------------------------------------------------------
 
 .include models.inc
 

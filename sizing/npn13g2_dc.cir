@@ -1,8 +1,7 @@
 * npn13G2 single emitter, collector current against Vbe
-* ==============================================================================
-* npn13g2_dc.cir
-* Vbe sweep for the bias point search
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* npn13g2_dc.cir    Vbe sweep for the bias point search
+* ------------------------------------------------------------------------------
 
 .include models.inc
 

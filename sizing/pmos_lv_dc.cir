@@ -1,8 +1,7 @@
 * sg13_lv_pmos, drain current family for four channel lengths
-* ==============================================================================
-* pmos_lv_dc.cir
-* V_SG and |Vds| sweep of sg13_lv_pmos
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* pmos_lv_dc.cir    V_SG and |Vds| sweep of sg13_lv_pmos
+* ------------------------------------------------------------------------------
 
 .include models.inc
 

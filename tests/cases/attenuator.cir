@@ -1,8 +1,7 @@
 * attenuator s-parameter case, made by: sh tests/cases/make_cases.sh
-* ==============================================================================
-* attenuator.cir
-* Matched 6 dB pi attenuator for S-parameter reading
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* attenuator.cir    matched 6 dB pi attenuator for S-parameter reading
+* ------------------------------------------------------------------------------
 
 * 50 ohm pi section for a voltage ratio of 2, so S21 = 0.5 and S11 = 0
 V1   p1  0    DC 0  AC 1  portnum 1  z0 50

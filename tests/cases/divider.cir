@@ -1,8 +1,7 @@
 * divider raw file case, made by: sh tests/cases/make_cases.sh
-* ==============================================================================
-* divider.cir
-* Resistor divider and RC low-pass for raw file reading
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* divider.cir    resistor divider and RC low-pass for raw file reading
+* ------------------------------------------------------------------------------
 
 V1   in  0    DC 0  AC 1  PULSE(0 1 1u 1u 1u 3u 10u)
 R1   in  out  1k
