@@ -1,7 +1,6 @@
-# ==============================================================================
-# spice.py
-# Deck writing and ngspice runs for command benches
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# spice.py    deck writing and ngspice runs for benches and sizing
+# ------------------------------------------------------------------------------
 
 import os
 import subprocess
@@ -9,7 +8,8 @@ from pathlib import Path
 
 from rapier.raw import read_plot
 
-ERROR_WORDS = ("error", "fatal", "aborted", "timestep too small", "no convergence")
+ERROR_WORDS = ("error", "fatal", "abort", "failed", "timestep too small", "no convergence",
+               "iteration limit")
 
 
 class SimulationError(RuntimeError):
@@ -50,11 +50,47 @@ def spiceinit(folder, osdi=()):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def run_deck(folder, deck, outputs, osdi=()):
+    """Run the deck file DECK in FOLDER and check its log and the files it must write.
+
+    The outputs are removed first, so that a file left by an earlier run
+    cannot stand in for a missing one. OSDI lists compiled models to load
+    besides the kit's.
+    """
+    folder = Path(folder)
+    deck = folder / deck
+    if not deck.is_file():
+        raise SimulationError(f"{deck} is missing")
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    spiceinit(folder, osdi)
+
+    log = folder / f"{deck.stem}.log"
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise SimulationError("ngspice not found on PATH") from None
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+
+    # A singular-matrix warning followed by completed gmin or source stepping
+    # is a converged operating point, so warning lines do not count.
+    for line in log.read_text(errors="replace").lower().splitlines():
+        if any(word in line for word in ERROR_WORDS) and "warning" not in line:
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
+
+    for name in outputs:
+        path = folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"{deck} wrote no {name}")
+
+
 def run(folder, name, body, circuit=True, osdi=()):
     """Write NAME.sp, run it, return its plot.
 
-    With CIRCUIT the deck includes the signoff header and netlist, and OSDI
-    lists compiled models to load besides the kit's.
+    With CIRCUIT the deck includes the signoff header and netlist.
     """
     folder = Path(folder)
     includes = ""
@@ -64,29 +100,17 @@ def run(folder, name, body, circuit=True, osdi=()):
         if not header or not netlist:
             raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         includes = f".include {header}\n.include {netlist}\n"
-    spiceinit(folder, osdi)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{includes}{body}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace").lower()
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    for line in text.splitlines():
-        if any(word in line for word in ERROR_WORDS) and "warning" not in line:
-            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
-    raw = folder / f"{name}.raw"
-    if not raw.is_file():
-        raise SimulationError(f"{deck} wrote no {raw.name}")
-    return read_plot(raw)
+    run_deck(folder, deck.name, [f"{name}.raw"], osdi)
+    return read_plot(folder / f"{name}.raw")
 
 
 def compile_model(source, folder):
     """Compile a Verilog-A model with OpenVAF into FOLDER, return the OSDI path."""
     source = Path(source)
     target = Path(folder) / f"{source.stem}.osdi"
+    target.unlink(missing_ok=True)
     try:
         result = subprocess.run(["openvaf", str(source), "-o", str(target)],
                                 capture_output=True, text=True)

@@ -1,8 +1,7 @@
 * npn13G2 single emitter, small-signal h21, y21 and y22 at set bias points
-* ==============================================================================
-* npn13g2_ac.cir
-* Operating point and AC sweep per bias point
-* ==============================================================================
+* ------------------------------------------------------------------------------
+* npn13g2_ac.cir    operating point and AC sweep per bias point
+* ------------------------------------------------------------------------------
 
 .include models.inc
 
@@ -13,11 +12,9 @@ ${devices}
 
 .control
 op
-set wr_singlescale
-set wr_vecnames
-wrdata npn13g2_op.txt ${op_vectors}
+write npn13g2_op.raw ${op_vectors}
 ac dec 20 100meg 100g
-wrdata npn13g2_ac.txt ${ac_vectors}
+write npn13g2_ac.raw ${ac_vectors}
 .endc
 
 .end
