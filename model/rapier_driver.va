@@ -26,8 +26,10 @@ module rapier_driver(in_i, in_q, out_i, out_q);
         x2 = V(in_i) * V(in_i) + V(in_q) * V(in_q);
 
         // Rapp AM-AM as output over input, in |x|^2 so that no square root
-        // of zero reaches the Jacobian
-        scale = gain / pow(1.0 + pow(gain * gain * x2 / (a_sat * a_sat), p), 1.0 / (2.0 * p));
+        // of zero reaches the Jacobian. The 1e-30 floor keeps the derivative
+        // of the inner power finite at x = 0 when p is below 1.
+        scale = gain / pow(1.0 + pow(gain * gain * x2 / (a_sat * a_sat) + 1e-30, p),
+                           1.0 / (2.0 * p));
 
         // Saleh AM-PM
         phase = alpha * x2 / (1.0 + beta * x2);
