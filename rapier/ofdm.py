@@ -1,7 +1,6 @@
-# ==============================================================================
-# ofdm.py
-# 802.11g OFDM record, EVM and transmit mask
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# ofdm.py    802.11g OFDM record, EVM and transmit mask
+# ------------------------------------------------------------------------------
 
 import dataclasses
 import math
@@ -312,20 +311,6 @@ def _source_points(times, columns):
             raise ValueError("source values hold NaN or infinite values")
         checked.append(values)
     return times, checked
-
-
-def pwl_source(name, node_plus, node_minus, times, values):
-    """Netlist text of a PWL voltage source, one corner per continuation line.
-
-    ngspice 45 has no file form of PWL, so a deck pulls this text in with
-    .include. Its PWL lookup scans the corners from the start, so the run time
-    grows with the square of the record length.
-    """
-    times, (values,) = _source_points(times, [values])
-    lines = [f"{name} {node_plus} {node_minus} pwl("]
-    lines += [f"+ {time:.12e} {value:.10e}" for time, value in zip(times, values)]
-    lines.append("+ )")
-    return "\n".join(lines) + "\n"
 
 
 def filesource_text(times, *columns):

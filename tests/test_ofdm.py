@@ -1,7 +1,6 @@
-# ==============================================================================
-# test_ofdm.py
-# Tests for the OFDM record, EVM and transmit mask
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# test_ofdm.py    tests for the OFDM record, EVM and transmit mask
+# ------------------------------------------------------------------------------
 
 import math
 
@@ -11,7 +10,7 @@ import pytest
 from rapier.ofdm import (DATA_CARRIERS, PILOT_CARRIERS, QAM64_POINTS, demodulate,
                          envelope_file, evm_percent, filesource_text, make_record,
                          mask_dbr, mask_margin_db, modulate, pilot_polarity,
-                         pwl_source, scaled)
+                         scaled)
 
 SYMBOLS = 40
 
@@ -181,16 +180,6 @@ def test_tone_outside_the_channel_fails_mask(record):
 # Source text
 # ------------------------------------------------------------------------------
 
-def test_pwl_source_text(record):
-    text = pwl_source("vi", "in_i", "0", record.times[:5], record.samples.real[:5])
-    lines = text.splitlines()
-    assert lines[0] == "vi in_i 0 pwl("
-    assert lines[-1] == "+ )"
-    points = np.array([line.split()[1:] for line in lines[1:-1]], dtype=float)
-    assert np.allclose(points[:, 0], record.times[:5], rtol=0, atol=1e-20)
-    assert np.allclose(points[:, 1], record.samples.real[:5], rtol=1e-9, atol=0)
-
-
 def test_filesource_text(record):
     text = filesource_text(record.times[:4], record.samples.real[:4], record.samples.imag[:4])
     rows = np.array([line.split() for line in text.splitlines()], dtype=float)
@@ -206,8 +195,6 @@ def test_filesource_text(record):
     ([0.0, 1e-9, 2e-9], [0.0, 1.0j, 2.0]),
 ])
 def test_garbled_source_points_fail(times, values):
-    with pytest.raises(ValueError):
-        pwl_source("vi", "a", "0", times, values)
     with pytest.raises(ValueError):
         filesource_text(times, values)
 
