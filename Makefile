@@ -16,7 +16,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv views model sizing tables layout touchstone lvs-klayout picture bench test pytest signoff mismatch crossings clean
+.PHONY: all venv views model sizing tables layout touchstone datasheet lvs-klayout picture bench test pytest signoff mismatch crossings clean
 
 all: views bench
 
@@ -93,6 +93,19 @@ touchstone: venv layout
 	        > build/touchstone/rapier_driver_$$corner.s2p || exit 1; \
 	done
 	$(PYTHON) -m benches.sparam check build/touchstone/*.s2p
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Rewrites the committed tables and plots under doc/datasheet from a whole
+# sign-off run, the Touchstone views and the pins bench at the five corners.
+DATASHEET_PINS := build/signoff/pins
+
+datasheet: venv layout model touchstone
+	signoff run $(CONFIG)
+	signoff sim $(CONFIG) pins --corner $(subst $(space),$(comma),$(TOUCHSTONE_CORNERS)) --samples 0 -j 3 --out $(DATASHEET_PINS)
+	$(PYTHON) -m rapier.datasheet build/signoff/rapier build/touchstone $(DATASHEET_PINS) doc \
+		signoff/rapier.limits.toml $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Benches

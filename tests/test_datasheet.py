@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py    tests for the datasheet tables
+# ------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from rapier.datasheet import (DatasheetError, Row, number, read_figures, read_rows,
+                              read_values, source, summarise)
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# values.csv
+# ------------------------------------------------------------------------------
+
+def test_values_by_row_and_corner(tmp_path):
+    path = write(tmp_path / "values.csv", HEADER + "gain,tt,24.35054,dB,schematic\n"
+                 "gain,slow_hot,20.35723,dB,schematic\np1db,tt temp=85,8.5,dBm,schematic\n")
+    values = read_values(path)
+    assert values == {"gain": {"tt": 24.35054, "slow_hot": 20.35723},
+                      "p1db": {"tt temp=85": 8.5}}
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value\ngain,tt,1\n",
+    HEADER + "gain,tt,abc,dB,schematic\n",
+    HEADER + "gain,tt,nan,dB,schematic\n",
+    HEADER + "gain,tt,1,dB\n",
+    HEADER,
+    "",
+])
+def test_garbled_values_fail(tmp_path, text):
+    with pytest.raises(DatasheetError):
+        read_values(write(tmp_path / "values.csv", text))
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError):
+        read_values(tmp_path / "values.csv")
+
+
+# ------------------------------------------------------------------------------
+# Worst cases
+# ------------------------------------------------------------------------------
+
+GAIN = Row(name="gain", figure="sparam.s21_db", unit="dB", about="gain", minimum=17.0)
+RIPPLE = Row(name="ripple", figure="ripple.am_pp_db", unit="dB", about="ripple", maximum=0.2)
+EVM = Row(name="evm", figure="model.evm_pct", unit="%", about="EVM", maximum=4.4, stretch=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_minimum_row_in_both_orders(order):
+    found = dict(list({"tt": 24.3, "slow_hot": 20.4, "fast_cold": 27.1}.items())[::order])
+    summary = summarise(GAIN, {"gain": found})
+    assert (summary.where, summary.worst, summary.typical) == ("slow_hot", 20.4, 24.3)
+    assert summary.met
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_maximum_row_in_both_orders(order):
+    found = dict(list({"tt": 0.08, "slow_cold": 0.21, "fast_hot": 0.05}.items())[::order])
+    summary = summarise(RIPPLE, {"ripple": found})
+    assert (summary.where, summary.worst) == ("slow_cold", 0.21)
+    assert not summary.met
+
+
+def test_row_without_tt_has_no_typical_value():
+    summary = summarise(RIPPLE, {"ripple": {"fast_cold vdd=1.08": 0.17}})
+    assert math.isnan(summary.typical)
+    assert summary.where == "fast_cold vdd=1.08"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reported_row_gives_its_largest_value(order):
+    peak = Row(name="vce_peak", figure="compression.vce_peak_v", unit="V", about="peak")
+    found = dict(list({"tt": 1.78, "fast_hot": 1.99, "slow_cold": 1.55}.items())[::order])
+    summary = summarise(peak, {"vce_peak": found})
+    assert (summary.where, summary.worst, peak.limit) == ("fast_hot", 1.99, "reported")
+
+
+def test_row_without_values_fails():
+    with pytest.raises(DatasheetError):
+        summarise(GAIN, {"ripple": {"tt": 0.1}})
+
+
+def test_model_rows_name_the_model():
+    assert source(EVM).startswith("model")
+    assert source(GAIN) == "extracted core"
+
+
+# ------------------------------------------------------------------------------
+# Printed figures and rows
+# ------------------------------------------------------------------------------
+
+def test_figures_from_run_logs(tmp_path):
+    write(tmp_path / "run.log", "Index  time\ngain_db = 24.35054\nnoise = 3 bytes.\n")
+    write(tmp_path / "post.log", "gain_db = 24.4\np1db_dbm = -1.5e+01\n")
+    assert read_figures(tmp_path) == {"gain_db": 24.4, "p1db_dbm": -15.0}
+
+
+def test_folder_without_figures_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        read_figures(tmp_path)
+    write(tmp_path / "run.log", "nothing here\n")
+    with pytest.raises(DatasheetError):
+        read_figures(tmp_path)
+
+
+def test_rows_from_configurations(tmp_path):
+    config = write(tmp_path / "a.toml", '[[spec]]\nname = "gain"\nfigure = "sparam.s21_db"\n'
+                   'min = 17\nunit = "dB"\n\n[[spec]]\nname = "evm"\nfigure = "model.evm_pct"\n'
+                   'max = 4.4\nstretch = true\n')
+    rows = read_rows(config)
+    assert [(row.name, row.limit, row.stretch, row.bench) for row in rows] == [
+        ("gain", ">= 17", False, "sparam"), ("evm", "<= 4.4", True, "model")]
+    with pytest.raises(DatasheetError):
+        read_rows(write(tmp_path / "b.toml", '[[spec]]\nname = "x"\nmin = 1\n'))
+    with pytest.raises(DatasheetError):
+        read_rows(tmp_path / "missing.toml")
+
+
+def test_a_value_never_rounds_onto_its_limit():
+    assert number(1.000000445, limits=(1.0, None)) == "1.0000004"
+    assert number(0.99999996, limits=(None, 1.0)) == "0.99999996"
+    assert number(24.350544, limits=(17.0, None)) == "24.35054"
+    assert number(float("nan")) == "--"
