@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. design_failures.rst    failures met in the first circuit
+.. design_failures.rst    design failures, their causes and fixes
 .. ------------------------------------------------------------------------------
 
 ==============================
@@ -11,7 +11,8 @@ Sections 1 to 8 describe the first circuit, and the figures in them are of
 that circuit. Every figure comes from the schematic, in a run of
 `signoff sim signoff/rapier.toml BENCH --corner CORNER` at the typical corner
 unless another corner is named, or in ngspice runs of edited copies of such a
-run's netlist where the text says so.
+run's netlist where the text says so. Sections 20 to 22 concern the envelope
+model and its bench, and name their own runs.
 
 1 Gain peak and mu below 1 near 0.75 GHz
 ========================================
@@ -240,3 +241,38 @@ diode link carried its 0.48 mA through 0.24 um of Metal1 (JMAXM1, 1 mA/um)
 and single vias rated 0.4 mA (JMAXVIA1, JMAXVIA2). The trunk is now 2 um,
 the link 0.6 um with two vias at each level. DRC and both LVS runs still
 pass, and extraction finds 454.6 fF of wiring against 448.8 fF before.
+
+20 Envelope model off its own equations
+=======================================
+
+The first sweep of the compiled model in ngspice read up to 0.1 % away from
+the Rapp and Saleh equations at full drive, which a pytest test of the model
+against its Python equations showed. ngspice stops its Newton iteration at
+the default reltol of 1e-3, and the model's outputs are nonlinear voltage
+sources with nothing else in the circuit to tighten them. Every deck that
+runs the model now sets reltol to 1e-6 and vntol to 1e-9, and the test holds
+the model to its equations within 1e-9.
+
+21 Model Jacobian at zero drive
+===============================
+
+On a copy with the planted fault of the output match applied, `signoff sim
+signoff/rapier.toml model --corner slow_cold` fitted a Rapp smoothness p of
+0.957. Written with abs(x)^2, the Rapp term has a derivative
+of p times abs(x)^(2p-2), which is infinite at zero drive when p is below 1,
+and the OFDM record passes near zero in every symbol. A floor of 1e-30 under
+the inner power keeps the derivative finite and moves no output by more than
+1e-28 relative.
+
+22 Piecewise-linear record in ngspice
+=====================================
+
+ngspice 45 has no file form of the PWL source, and an inline PWL source of
+the OFDM record ran in a time that grows with the square of its length
+(7.6 s for 100 symbols and 159 s for 500), because each lookup scans the
+corners from the start. The record is now read by the XSPICE filesource
+model, which interpolates linearly and sets no breakpoints, so a pulse
+source with a corner at every sample period places the time points on the
+record's own grid. The 1200-symbol record ran in 26 s through a behavioural
+stand-in of the model, and the EVM of that run agreed with the same equations
+evaluated in Python to 2e-6 % point (3.321542 % against 3.321540 %).
