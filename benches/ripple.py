@@ -4,50 +4,19 @@
 
 import numpy as np
 
-from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, run_dir
-from rapier.compression import level_below, p1db, stepped_sweep
+from rapier.bench import CARRIER_HZ, figure, run_dir
+from rapier.compression import level_below, p1db
 from rapier.envelope import ripple_am_pp_db
 from rapier.spice import harness, run
+from rapier.sweep import FIXTURE, power_sweep
 
-FIRST_DBM = -55.0
-STEP_DB = 1.0
-STEPS = 56
-STEP_TIME = 8e-9
-LEAD = 2e-9
-BACKOFF_DB = 6.0
+BACKOFF_DB    = 6.0
 
-RIPPLE_PP = 0.030
+RIPPLE_PP     = 0.030
 RIPPLE_PERIOD = 50e-9
-RIPPLE_EDGE = 1e-9
-SETTLE = 20e-9
-PERIODS = 2
-
-FIXTURE = """
-{harness}
-.option method=trap
-rsrc    src   rfin  50
-rload   rfout 0     50
-vpd     pdsrc 0     0
-"""
-
-
-def sweep(folder):
-    stop = LEAD + STEPS * STEP_TIME
-    body = FIXTURE.format(harness=harness()) + f"""
-vsup    sup   0     {{vdd}}
-brf     src   0     v = 2*sqrt(2*50*pow(10, ({FIRST_DBM} + {STEP_DB}*max(0, floor((time - {LEAD})/{STEP_TIME})) - 30)/10)) * sin(2*pi*{CARRIER_HZ}*time)
-.control
-save v(src) v(rfout)
-tran 10p {stop} 0 10p
-write sweep.raw v(src) v(rfout)
-.endc
-"""
-    plot = run(folder, "sweep", body)
-    starts = LEAD + STEP_TIME * np.arange(STEPS)
-    levels = stepped_sweep(plot.vector("time").real, plot.vector("v(src)").real,
-                           plot.vector("v(rfout)").real, CARRIER_HZ, starts, STEP_TIME)
-    pin = levels["pin_dbm"] - AVAILABLE_OFFSET_DB
-    return pin, levels["pout_dbm"]
+RIPPLE_EDGE   = 1e-9
+SETTLE        = 20e-9
+PERIODS       = 2
 
 
 def rippled(folder, name, pin_dbm):
@@ -75,7 +44,8 @@ write {name}.raw v(rfout)
 
 def main():
     folder = run_dir()
-    pin, pout = sweep(folder)
+    levels = power_sweep(folder)
+    pin, pout = levels["pin_dbm"], levels["pout_dbm"]
     point = p1db(pin, pout)
     target = point["pout_dbm"] - BACKOFF_DB
     drive = level_below(pin, pout, target)

@@ -20,7 +20,6 @@ FIXTURE = """
 rsrc    src   rfin  50
 rload   rfout 0     50
 vpd     pdsrc 0     0
-vsup    sup   0     {{vdd}}
 """
 
 
@@ -32,6 +31,7 @@ def power_sweep(folder, name="sweep", first_dbm=FIRST_DBM, steps=STEPS):
     """
     stop = LEAD + steps * STEP_TIME
     body = FIXTURE.format(harness=harness()) + f"""
+vsup    sup   0     {{vdd}}
 brf     src   0     v = 2*sqrt(2*50*pow(10, ({first_dbm} + {STEP_DB}*max(0, floor((time - {LEAD})/{STEP_TIME})) - 30)/10)) * sin(2*pi*{CARRIER_HZ}*time)
 .control
 save v(src) v(rfout)
