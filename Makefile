@@ -16,7 +16,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv views sizing tables layout lvs-klayout picture bench test pytest signoff mismatch crossings clean
+.PHONY: all venv views sizing tables layout lvs-klayout picture bench test pytest signoff mismatch crossings ruggedness clean
 
 all: views bench
 
@@ -87,6 +87,15 @@ crossings: venv
 	        > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
+
+# 3:1 VSWR at eight phases, 3 dB above P1dB, outside CI. The log keeps the
+# figures that doc/ruggedness.rst records. Each corner runs its phases one after
+# the other, so the two corners take two ngspice processes.
+ruggedness: venv layout
+	mkdir -p build/ruggedness
+	signoff sim benches/ruggedness.toml ruggedness --corner fast_cold,fast_hot --samples 0 -j 2 \
+		--out build/ruggedness/signoff > build/ruggedness/ruggedness.log 2>&1; \
+	    status=$$?; cat build/ruggedness/ruggedness.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests
