@@ -88,9 +88,11 @@ crossings: venv
 	    grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
 
-# 3:1 VSWR at eight phases, 3 dB above P1dB, outside CI. The log keeps the
-# figures that doc/ruggedness.rst records. Each corner runs its phases one after
-# the other, so the two corners take two ngspice processes.
+# 3:1 VSWR at eight phases, 3 dB above P1dB, outside CI. Each corner's
+# command.log under build/ruggedness/signoff keeps the figures that
+# doc/ruggedness.rst records at seven digits, which the summary log rounds.
+# Each corner runs its phases one after the other, so the two corners take two
+# ngspice processes.
 ruggedness: venv layout
 	mkdir -p build/ruggedness
 	signoff sim benches/ruggedness.toml ruggedness --corner fast_cold,fast_hot --samples 0 -j 2 \

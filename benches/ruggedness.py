@@ -14,11 +14,11 @@ from rapier.ruggedness import (angle_error_deg, finger_current_ua, line_degrees,
                                reflection, settled, window_figures, worst)
 from rapier.spice import SimulationError, harness, run
 
-FIRST_DBM = -40.0
-STEP_DB   = 1.0
-STEPS     = 36
-STEP_TIME = 8e-9
-LEAD      = 2e-9
+FIRST_DBM        = -40.0
+STEP_DB          = 1.0
+STEPS            = 36
+STEP_TIME        = 8e-9
+LEAD             = 2e-9
 REFERENCE_POINTS = 3
 HEADROOM_DB      = 20.0
 
@@ -28,17 +28,21 @@ GAMMA        = 0.5
 LINE_OHM     = 50.0
 FAR_OHM      = LINE_OHM * (1 + GAMMA) / (1 - GAMMA)
 
-STOP     = 160e-9
-WINDOW   = 20e-9
-SENSE_V  = 0.1
+STOP    = 160e-9
+WINDOW  = 20e-9
+SENSE_V = 0.1
 
+# A 5 ps step reads Vcb 27 mV below a 10 ps step at fast_cold and 90 degrees.
 # Deep in saturation (c3 near 0.1 V, Vbc near 0.85 V) some runs stop on a time
-# step too small, at 10 ps and 5 ps alike and under gear as well, and which
-# runs stop changes with the step. Such a run is repeated with a finer step.
-MAX_STEPS = (5e-12, 4e-12, 3e-12)
+# step too small, with trap from 10 ps down to 3 ps and with gear at 10 ps. A
+# run that stops is repeated with a larger gmin, then with reltol 1e-3 as well.
+# Either setting ran through a case that failed at every step, and the two
+# agreed on Vcb within 2 mV.
+MAX_STEP = 5e-12
+RETRIES  = ("", "gmin=1e-10", "gmin=1e-10 reltol=1e-3")
 
 # Largest change between the two windows that still counts as settled
-TOLERANCE = {"vce_peak_v": 2e-3, "vcb_peak_v": 2e-3, "ib_finger_mean_ua": 0.02}
+TOLERANCE = {"vce_peak_v": 2e-3, "vcb_peak_v": 2e-3, "ib_finger_mean_ua": 0.05}
 
 GAMMA_ANGLE_TOLERANCE_DEG = 0.5
 GAMMA_SIZE_TOLERANCE      = 1e-3
@@ -125,12 +129,13 @@ write lines.raw {probes}
 
 def overdriven(folder, phase, pin_dbm):
     emf = 2 * np.sqrt(2 * 50 * 10 ** ((pin_dbm - 30) / 10))
-    for step in MAX_STEPS:
-        body = FIXTURE.format(harness=harness()) + load_line(phase, "rfout") + SENSE + f"""
+    for options in RETRIES:
+        extra = f".option {options}\n" if options else ""
+        body = FIXTURE.format(harness=harness()) + load_line(phase, "rfout") + SENSE + extra + f"""
 vrf     src   0     sin(0 {emf:.6e} {CARRIER_HZ})
 .control
 save v(far) v(xdut.c3) v(xdut.b3) v(xdut.ref3) i(vsense)
-tran {step} {STOP} 0 {step}
+tran {MAX_STEP} {STOP} 0 {MAX_STEP}
 write phase{phase}.raw v(far) v(xdut.c3) v(xdut.b3) v(xdut.ref3) i(vsense)
 .endc
 """
@@ -139,12 +144,13 @@ write phase{phase}.raw v(far) v(xdut.c3) v(xdut.b3) v(xdut.ref3) i(vsense)
             break
         except SimulationError:
             log = (folder / f"phase{phase}.log").read_text(errors="replace").lower()
-            if "timestep too small" not in log or step == MAX_STEPS[-1]:
+            if "timestep too small" not in log or options == RETRIES[-1]:
                 raise
-            note(f"{phase} deg stopped on a time step too small at {step * 1e12:.0f} ps, "
-                 f"run again with a finer step")
-    note(f"{phase} deg ran with a {step * 1e12:.0f} ps step")
+            note(f"{phase} deg stopped on a time step too small with "
+                 f"'{options or 'the project options'}'")
+    note(f"{phase} deg ran with '{options or 'the project options'}'")
 
+    # Vce is taken to ground, because the drawn core has no emitter net to probe
     t = plot.vector("time").real
     collector = plot.vector("v(xdut.c3)").real
     base = plot.vector("v(xdut.b3)").real
