@@ -274,10 +274,13 @@ as it is now.
      - serious
      - The compression bench prints peak Vce and Vcb at P1dB and 3 dB above
        it, and over the sweep. At fast_hot, 3 dB above P1dB, they are
-       2.318 V and 1.594 V. The ruggedness run under a mismatched load comes
-       with the datasheet and is listed in signoff/pending.
+       2.318 V and 1.594 V. Under a 3:1 load at eight phases, 3 dB above
+       P1dB, Vcb reaches 2.511 V at fast_hot and Vce 3.313 V at fast_cold,
+       both at 90 degrees, so the collector needs no second-harmonic
+       termination.
      - compression bench at every corner (vce_peak_v, vcb_peak_v,
-       vce_peak_3db_v, vcb_peak_3db_v); ruggedness run (pending).
+       vce_peak_3db_v, vcb_peak_3db_v); `make ruggedness`
+       (doc/ruggedness.rst).
    * - C3
      - The input was not 50 ohm (S11 of -2.3 to -3.2 dB).
      - serious
@@ -382,8 +385,9 @@ circuit. The table below lists those findings.
    * - F6
      - A second-harmonic termination costs P1dB and PAE.
      - minor
-     - Added only if the ruggedness run asks for it.
-     - ruggedness run (pending).
+     - Not added, because the ruggedness run keeps Vcb 0.489 V under
+       3.0 V at its worst phase.
+     - `make ruggedness` (doc/ruggedness.rst).
    * - F7
      - mu fell to 1.0074 at 29.5 GHz at slow_hot, and the worst of ten
        samples at fast_hot was 9.83 %.
