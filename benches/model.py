@@ -45,10 +45,10 @@ def model_sweep(folder, osdi, parameters, pin_dbm):
     held_q = np.repeat(envelope.imag, 2)
     body = f"""
 {parameters.card()}
-* The default reltol leaves the Newton solution 0.1 % off at full drive
 vi      in_i  0     pwl(0 {envelope.real[0]:.9e} {pwl(times, held_i)})
 vq      in_q  0     pwl(0 {envelope.imag[0]:.9e} {pwl(times, held_q)})
 nmodel  in_i  in_q  out_i out_q envelope
+* The default reltol leaves the Newton solution 0.1 % off at full drive
 .option reltol=1e-6 vntol=1e-9
 .control
 tran {HOLD / 20} {starts[-1] + HOLD} 0 {HOLD / 20}
@@ -147,6 +147,13 @@ def main():
     figure("fit_top_dbm", result.top_dbm)
     figure("fit_gain_error_db", result.gain_error_db)
     figure("fit_phase_error_deg", result.phase_error_deg)
+
+    # Compiled model against the transistors over the whole sweep, which runs
+    # 10 to 15 dB past P1dB, far beyond what the OFDM record reaches
+    turn = phase - np.mean(phase[:3])
+    model_turn = model_phase - np.mean(model_phase[:3])
+    figure("sweep_gain_error_db", np.max(np.abs(model_pout - pout)))
+    figure("sweep_phase_error_deg", np.max(np.abs(model_turn - turn)))
     figure("evm_pct", evm)
     figure("mask_margin_db", margin)
     figure("pout_avg_dbm", average)

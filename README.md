@@ -186,12 +186,15 @@ kit's rule MIM.g asks. The coils are lumped models outside the core.
 Two commands serve a fresh machine:
 
 ```
-make          # project venv, sizing report, core layout, function bench at tt
-make test     # pytest, the kit's KLayout LVS, then signoff run on every configuration
+make          # project venv, sizing report, core layout, model, Touchstone views, function bench at tt
+make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-From a fresh clone with an empty HOME, `make` took 34 s and `make test`
-6 min 12 s on the 8-core development machine, venv included. Outside CI,
+FRESH_TIMES
+
+Outside CI, `make datasheet` reruns the sign-off and rewrites the tables and
+plots of the datasheet under `doc/datasheet`, `make ruggedness` runs the
+3:1 VSWR run at fast_cold and fast_hot (about 12 min on two cores),
 `make mismatch` runs 100 fixed-seed samples of the bias bench at tt and
 fast_hot, `make crossings` runs the shortest bench of each block at the
 crossings of the specification ranges, `make bench BENCH=compression
@@ -204,19 +207,21 @@ The project needs these tools on the machine:
 | Tool | Use |
 |------|-----|
 | ngspice 45 with the IHP SG13G2 kit under PDK_ROOT | every bench |
+| OpenVAF | compiles the Verilog-A envelope model |
 | KLayout 0.30 | the kit's LVS deck |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
-| Python 3.11 | measurement code, sizing, layout and tests, with the packages pinned in requirements.txt |
+| Python 3.11 | measurement code, sizing, layout, model fit and tests, with the packages pinned in requirements.txt |
 
 ## 7 Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
 | circuits/ | one hand-written SPICE subcircuit a block, the coil model and the top level |
-| benches/ | ngspice testbenches, their post scripts, the command benches and the crossing corners |
+| benches/ | ngspice testbenches, their post scripts, the command benches, the crossing corners and the ruggedness run |
 | layout/ | the gdstk script of the core, its CDL writer and its picture |
-| rapier/ | measurement code: raw files, phasors, compression, envelopes, S-parameters, sizing |
+| model/ | the Verilog-A envelope model |
+| rapier/ | measurement code: raw files, phasors, compression, envelopes, S-parameters, sizing, model fit, OFDM and EVM, datasheet tables |
 | sizing/ | sizing decks and the generated gm/IC and fT tables |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, with their own inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design review, design failures, mismatch, crossings, bench times and the layout picture |
+| doc/ | datasheet with its generated tables and plots, design review, design failures, ruggedness, mismatch, crossings, bench times and the layout picture |
