@@ -275,13 +275,18 @@ xcref389 ref3 gnd  cap_cmim w=75u l=75u
 
 * The header cuts the output sources, so the reference diode and its 750 pF
 * bypass stay at V_SG in power-down and wake-up needs no recharge of the gate
-* line. IREF is the host's current in either state. 4.56 mm of width drops
-* about 4 mV at slow_cold.
-xmph    head pd   vcc  vcc sg13_lv_pmos w=4560u l=0.13u ng=228 ad=1368p as=1368p pd=9211u ps=9211u
+* line. IREF is the host's current in either state.
+* The header's off current sets the power-down current at the fast corners.
+* At the same on-state drop (about 4 mV at slow_cold) L = 0.25 um leaks 40 %
+* less than the minimum length. A stack of two minimum-length devices at twice
+* the width gains only 8 %, because the header holds just 0.3 V when off.
+* The 20 um fingers lie beyond the 10 um to which the kit's model is fitted,
+* and with 10 um fingers the model gives 2.3 times the off current.
+xmph    head pd   vcc  vcc sg13_lv_pmos w=7480u l=0.25u ng=374 ad=2244p as=2244p pd=15110u ps=15110u
 
-* always-on copy of the header at 1/28.5 of the width, so that the reference
+* always-on copy of the header at 1/28.8 of the width, so that the reference
 * diode loses the same drop and the ratio holds over corners
-xmph0   head0 gnd vcc  vcc sg13_lv_pmos w=160u  l=0.13u ng=8   ad=48p  as=48p  pd=328u  ps=328u
+xmph0   head0 gnd vcc  vcc sg13_lv_pmos w=260u  l=0.25u ng=13  ad=78p  as=78p  pd=525u  ps=525u
 
 * ground the replica bases
 xmn2    ref2 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=14u
