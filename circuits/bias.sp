@@ -277,16 +277,16 @@ xcref389 ref3 gnd  cap_cmim w=75u l=75u
 * bypass stay at V_SG in power-down and wake-up needs no recharge of the gate
 * line. IREF is the host's current in either state.
 * The header's off current sets the power-down current at the fast corners.
-* At the same on-state drop (about 4 mV at slow_cold) L = 0.25 um leaks 40 %
-* less than the minimum length. A stack of two minimum-length devices at twice
-* the width gains only 8 %, because the header holds just 0.3 V when off.
-* The 20 um fingers lie beyond the 10 um to which the kit's model is fitted,
-* and with 10 um fingers the model gives 2.3 times the off current.
-xmph    head pd   vcc  vcc sg13_lv_pmos w=7480u l=0.25u ng=374 ad=2244p as=2244p pd=15110u ps=15110u
+* At the same on-state drop (about 4 mV at slow_cold) L = 0.25 um leaks half
+* as much as the minimum length. A stack of two minimum-length devices at
+* twice the width gains only 8 %, because the header holds just 0.3 V when
+* off. Fingers stay at 10 um, the widest to which the kit's model is fitted,
+* because wider ones read a far lower off current that no data supports.
+xmph    head pd   vcc  vcc sg13_lv_pmos w=7480u l=0.25u ng=748 ad=2244p as=2244p pd=15259u ps=15259u
 
 * always-on copy of the header at 1/28.8 of the width, so that the reference
 * diode loses the same drop and the ratio holds over corners
-xmph0   head0 gnd vcc  vcc sg13_lv_pmos w=260u  l=0.25u ng=13  ad=78p  as=78p  pd=525u  ps=525u
+xmph0   head0 gnd vcc  vcc sg13_lv_pmos w=260u  l=0.25u ng=26  ad=78p  as=78p  pd=530u  ps=530u
 
 * ground the replica bases
 xmn2    ref2 pd   gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=14u ps=14u

@@ -204,12 +204,38 @@ the powered-on reference gain rather than the record's last sample, it takes
 16 Power-down current at the fast corners
 =========================================
 
-At ff and 85 C the power-down current is 2.161 uA against the 1 uA stretch
-row. In power-down the header node floats at 1.035 V, where the header's
-off current (1.35 uA with L = 0.25 um) equals the subthreshold current of
-the mirror outputs into the grounded ref nodes. A header of L = 0.25 um at
-twice the width brought it to 1.569 uA, which still misses the row, so the
-0.13 um header was kept. The row stays listed as missed.
+At ff and 85 C the power-down current misses the 1 uA stretch row. In
+power-down the header node floats near 1.04 V, where the header's off
+current equals the subthreshold current of the mirror outputs into the
+grounded ref nodes. Device probes at fast_hot, in ngspice runs of an edited
+copy of the netlist of `signoff sim signoff/rapier.toml powerdown --corner
+fast_hot --schematic` with a 0 V source at each terminal of the bias
+devices, split the 2.161 uA of the first header as the table below shows.
+
+====================================== ========
+Path                                   Current
+====================================== ========
+Header channel                         1.980 uA
+Drain junctions of the mirror outputs  118 nA
+Gate leakage of the mirror outputs     38 nA
+Gate leakage of the always-on copy     16 nA
+Header well                            8 nA
+npn stages and output network          0.5 nA
+====================================== ========
+
+The header holds only 0.29 V when off, so a stack of two minimum-length
+devices at twice the width lowered its current by 8 % only. The first
+header also had 20 um fingers, twice the 10 um to which the kit's lv MOS
+model is fitted, and above about 13 um the model's off current falls
+steeply with finger width, which no data supports. With 10 um fingers and
+the on-state drop held at about 3.5 mV at slow_cold, `signoff sim
+signoff/rapier.toml powerdown --corner fast_hot` reads 6.299 uA for
+L = 0.13 um (the first header), 3.288 uA for L = 0.25 um and 3.378 uA for
+L = 0.35 um. The header is now 7.48 mm at L = 0.25 um in 10 um fingers,
+with its always-on copy at the same length. The row stays missed after
+three recorded attempts (the first header, a 0.25 um header of 20 um
+fingers, and the stack and length sweep above). The larger header raises
+the PD pin capacitance from 6.7 pF to 22.8 pF at tt.
 
 17 Ripple at fast_cold on the low supply
 ========================================

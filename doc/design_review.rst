@@ -442,3 +442,33 @@ findings.
      - The 0.2 dB band is centred on the powered-on reference gain.
      - tests/test_envelope.py::test_settle_judged_against_the_reference;
        wakeup bench at every corner (0.5092488 us at slow_hot).
+
+8 Findings of the model and datasheet work
+==========================================
+
+The work on the model, the ruggedness run and the datasheet found the cases
+below. Neither changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The power-down header and its copy had 20 um fingers, twice the
+       10 um to which the kit's lv MOS model is fitted. Beyond that the
+       model's off current falls steeply with finger width, so the
+       power-down figure of 2.161 uA rested on an extrapolation, and the
+       same header in 10 um fingers reads 6.299 uA at fast_hot.
+     - serious
+     - Every MOS finger is 10 um or less. The header is 7.48 mm at
+       L = 0.25 um, which of 0.13, 0.25 and 0.35 um leaks least at the same
+       on-state drop (3.288 uA at fast_hot). The stretch row stays missed
+       after three recorded attempts.
+     - powerdown bench at every corner at 85 C; doc/design_failures.rst
+       section 16.
+
