@@ -447,7 +447,7 @@ findings.
 ==========================================
 
 The work on the model, the ruggedness run and the datasheet found the cases
-below. Neither changes the architecture.
+below. None of them changes the architecture.
 
 .. list-table::
    :header-rows: 1
