@@ -14,10 +14,14 @@ xrfeed  vcc  feed gnd rsil w=4u l=3.6u                          ; 8.5 ohm, damps
 xchoke3 vcc  c3   coil l=4n                                     ; 30 mA drops 18 mV in 0.6 ohm
 
 * ------------------------------------------------------------------------------
-* Low-pass match, 50 ohm to about 25 ohm at the collector
+* Low-pass match, 50 ohm to about 38 ohm at the collector
 * ------------------------------------------------------------------------------
-xlout   c3   mo   coil l=1.6n
-xcsh    mo   gnd  cap_cmim w=29u l=29u                          ; 1.3 pF
+* The collector sees 38 ohm, nearly real with the 0.6 pF of the fingers. At
+* 23 ohm stage 3 ran out of current with 0.35 V of collector swing unused, so
+* the higher load raises both the stage-3 gain and P1dB, and the driver swings
+* 2 dB less at chain P1dB.
+xlout   c3   mo   coil l=1n                                     ; keeps the load real with the least coil loss
+xcsh    mo   gnd  cap_cmim w=16u l=16u                          ; 0.39 pF
 * 10 pF DC block in two halves, within the kit's largest MIM (MIM.g)
 xcout1  mo   rfout cap_cmim w=58u l=58u
 xcout2  mo   rfout cap_cmim w=58u l=58u
