@@ -34,11 +34,11 @@ SENSE_V = 0.1
 # A 5 ps step reads Vcb 27 mV below a 10 ps step at fast_cold and 90 degrees.
 # Deep in saturation (c3 near 0.1 V, Vbc near 0.85 V) some runs stop on a time
 # step too small, with trap from 10 ps down to 3 ps and with gear at 10 ps. A
-# run that stops is repeated with a larger gmin, then with reltol 1e-3 as well.
-# Either setting ran through a case that failed at every step, and the two
-# agreed on Vcb within 2 mV.
+# run that stops is repeated with a larger gmin, then with reltol 1e-3 as well,
+# and last with gear integration at the 5 ps step. The first two settings
+# agreed on Vcb within 2 mV on a case that failed at every step.
 MAX_STEP = 5e-12
-RETRIES  = ("", "gmin=1e-10", "gmin=1e-10 reltol=1e-3")
+RETRIES  = ("", "gmin=1e-10", "gmin=1e-10 reltol=1e-3", "method=gear gmin=1e-10 reltol=1e-3")
 
 # Largest change between the two windows that still counts as settled
 TOLERANCE = {"vce_peak_v": 2e-3, "vcb_peak_v": 2e-3, "ib_finger_mean_ua": 0.05}
