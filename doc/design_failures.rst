@@ -302,3 +302,27 @@ source with a corner at every sample period places the time points on the
 record's own grid. The 1200-symbol record ran in 26 s through a behavioural
 stand-in of the model, and the EVM of that run agreed with the same equations
 evaluated in Python to 2e-6 % point (3.321542 % against 3.321540 %).
+
+23 Driver margin set by the output match
+========================================
+
+The driver's own 1 dB point lay 3.97 dB above its level at chain P1dB at
+slow_cold and 5.50 dB at tt, against the 6 dB that the design review asks.
+The output match of a 1.6 nH coil and a 1.3 pF shunt capacitor presented
+about 23 ohm to the stage-3 collector, together with the 0.6 pF of the
+fingers (a one-point AC run of the whole circuit at tt with a current
+injected at c3 read 22.79 + j2.51 ohm). At that load stage 3 compressed when
+its current swing reached the 29 mA bias, while its collector peaked at only
+1.55 V at slow_cold. About 0.35 V of swing was left unused, and the low
+stage-3 gain left the driver to supply the drive.
+
+The match is now a 1 nH coil and a 0.39 pF shunt capacitor of 16 um square,
+which present about 38 ohm, nearly real, to the collector. Five pairs of
+values were compared at slow_cold, and the smaller coil keeps the load real
+with the least coil loss. In `signoff run signoff/rapier.toml`, with the
+core extracted, S21 at slow_cold is 2.84 dB higher, P1dB
+is 9.201586 dBm against 8.519814 dBm, and the driver margin is 6.837426 dB
+there and 7.121812 dB or more at the other corners. The collector swings
+further, so peak Vcb 3 dB above P1dB rises from 1.594 V to 1.823 V at
+fast_hot, and the ruggedness run was repeated on the new match.
+

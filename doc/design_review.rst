@@ -38,13 +38,14 @@ The table below lists the findings of the plan review.
        falls to about 2 dBm.
      - serious
      - The driver collector is fed through its own Q = 6 choke and an
-       8.5 ohm feed resistor. The driver runs at 8 mA (20 emitters at
-       0.4 mA). The margin that the fix asks is not met: the driver's own
-       1 dB point lies 5.50 dB above its level at chain P1dB at tt and
-       3.97 dB at slow_cold, because the 25 mV stage-3 ballast of C8 costs
-       stage-3 gain. More driver current did not help, since the driver
-       compresses at its collector swing. The chain P1dB holds 1.52 dB above
-       its limit at every corner.
+       8.5 ohm feed resistor, and the driver runs at 8 mA (20 emitters at
+       0.4 mA). The 25 mV stage-3 ballast of C8 cost stage-3 gain and left
+       the margin at 3.97 dB at slow_cold. The output match now presents
+       38 ohm instead of 23 ohm to the collector, which raises the stage-3
+       gain, and the driver's own 1 dB point lies 6.837 dB above its level
+       at chain P1dB at slow_cold and 7.122 dB or more at the other corners
+       (doc/design_failures.rst section 23). The chain P1dB holds 1.96 dB
+       above its limit at every corner.
      - compression bench at every corner (driver_margin_db, p1db_dbm).
    * - R2
      - A tuned interstage onto stage 3 (K of 0.03 to 0.05) gives mu down to

@@ -175,7 +175,7 @@ kit's current-density rules. The core measures 110.0 um by 128.1 um
 (14091 um^2). It has no DRC error, matches its schematic in signoff's LVS and
 in the kit's KLayout LVS, and its extraction adds 454.6 fF of wiring
 capacitance, most of it on c3, b3 and ref3 and the rest on the resistor
-bodies. The MIM capacitors of the IP take 1.413 mm^2, of which
+bodies. The MIM capacitors of the IP take 1.412 mm^2, of which
 the bias bypasses take 1.333 mm^2, all in squares of 75 um or less as the
 kit's rule MIM.g asks. The coils are lumped models outside the core.
 
