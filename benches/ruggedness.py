@@ -31,14 +31,13 @@ STOP    = 160e-9
 WINDOW  = 20e-9
 SENSE_V = 0.1
 
-# A 5 ps step reads Vcb 27 mV below a 10 ps step at fast_cold and 90 degrees.
+# A 10 ps step reads peak Vcb tens of millivolts high, so the step is 5 ps.
 # Deep in saturation (c3 near 0.1 V, Vbc near 0.85 V) some runs stop on a time
-# step too small, with trap from 10 ps down to 3 ps and with gear at 10 ps. A
-# run that stops is repeated with a larger gmin, then with reltol 1e-3 as well,
-# and last with gear integration at the 5 ps step. The first two settings
-# agreed on Vcb within 2 mV on a case that failed at every step.
+# step too small. A run that stops is repeated with a larger gmin, then with
+# reltol 1e-3 as well, and last with gear integration in place of trap.
 MAX_STEP = 5e-12
-RETRIES  = ("", "gmin=1e-10", "gmin=1e-10 reltol=1e-3", "method=gear gmin=1e-10 reltol=1e-3")
+RETRIES  = (("trap", ""), ("trap", "gmin=1e-10"), ("trap", "gmin=1e-10 reltol=1e-3"),
+            ("gear", "gmin=1e-10 reltol=1e-3"))
 
 # Largest change between the two windows that still counts as settled
 TOLERANCE = {"vce_peak_v": 2e-3, "vcb_peak_v": 2e-3, "ib_finger_mean_ua": 0.05}
@@ -48,7 +47,7 @@ GAMMA_SIZE_TOLERANCE      = 1e-3
 
 FIXTURE = """
 {harness}
-.option method=trap
+.option method={method}
 vsup    sup   0     {{vdd}}
 vpd     pdsrc 0     0
 rsrc    src   rfin  50
@@ -67,7 +66,7 @@ xrsense sense 0     0 rsil w=1u l=6.5u
 
 def sweep(folder):
     stop = LEAD + STEPS * STEP_TIME
-    body = FIXTURE.format(harness=harness()) + f"""
+    body = FIXTURE.format(harness=harness(), method="trap") + f"""
 rload   rfout 0     50
 brf     src   0     v = 2*sqrt(2*50*pow(10, ({FIRST_DBM} + {STEP_DB}*max(0, floor((time - {LEAD})/{STEP_TIME})) - 30)/10)) * sin(2*pi*{CARRIER_HZ}*time)
 .control
@@ -128,9 +127,9 @@ write lines.raw {probes}
 
 def overdriven(folder, phase, pin_dbm):
     emf = 2 * np.sqrt(2 * 50 * 10 ** ((pin_dbm - 30) / 10))
-    for options in RETRIES:
+    for method, options in RETRIES:
         extra = f".option {options}\n" if options else ""
-        body = FIXTURE.format(harness=harness()) + load_line(phase, "rfout") + SENSE + extra + f"""
+        body = FIXTURE.format(harness=harness(), method=method) + load_line(phase, "rfout") + SENSE + extra + f"""
 vrf     src   0     sin(0 {emf:.6e} {CARRIER_HZ})
 .control
 save v(far) v(xdut.c3) v(xdut.b3) v(xdut.ref3) i(vsense)
@@ -143,11 +142,11 @@ write phase{phase}.raw v(far) v(xdut.c3) v(xdut.b3) v(xdut.ref3) i(vsense)
             break
         except SimulationError:
             log = (folder / f"phase{phase}.log").read_text(errors="replace").lower()
-            if "timestep too small" not in log or options == RETRIES[-1]:
+            if "timestep too small" not in log or (method, options) == RETRIES[-1]:
                 raise
-            note(f"{phase} deg stopped on a time step too small with "
-                 f"'{options or 'the project options'}'")
-    note(f"{phase} deg ran with '{options or 'the project options'}'")
+            note(f"{phase} deg stopped on a time step too small with {method} "
+                 f"and '{options or 'the project options'}'")
+    note(f"{phase} deg ran with {method} and '{options or 'the project options'}'")
 
     # Vce is taken to ground, because the drawn core has no emitter net to probe
     t = plot.vector("time").real

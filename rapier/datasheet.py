@@ -168,7 +168,9 @@ def summarise(row, values):
     value = found[where]
     met = ((row.minimum is None or value >= row.minimum)
            and (row.maximum is None or value <= row.maximum))
-    typical = found.get("tt", math.nan)
+    # A row held at one condition, such as 85 C, has its typical value there
+    held = [where for where in found if where.startswith("tt ") and "sample" not in where]
+    typical = found.get("tt", found[held[0]] if len(held) == 1 else math.nan)
     return Summary(row=row, typical=typical, worst=value, where=where, met=met)
 
 

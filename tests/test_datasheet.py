@@ -86,6 +86,14 @@ def test_reported_row_gives_its_largest_value(order):
     assert (summary.where, summary.worst, peak.limit) == ("fast_hot", 1.99, "reported")
 
 
+def test_row_held_at_one_condition_has_its_typical_value_there():
+    found = {"tt temp=85": 0.9, "fast_hot temp=85": 3.3}
+    summary = summarise(RIPPLE, {"ripple": found})
+    assert (summary.typical, summary.worst, summary.where) == (0.9, 3.3, "fast_hot temp=85")
+    samples = {"tt sample 1": 3.5, "tt sample 2": 3.9}
+    assert math.isnan(summarise(RIPPLE, {"ripple": samples}).typical)
+
+
 def test_row_without_values_fails():
     with pytest.raises(DatasheetError):
         summarise(GAIN, {"ripple": {"tt": 0.1}})

@@ -30,12 +30,12 @@ The IP has six pins.
 
 | Pin   | Direction | Function |
 |-------|-----------|----------|
-| RFIN  | input     | RF input, matched to 50 ohm (S11 of -17.5 dB or better), AC-coupled inside |
+| RFIN  | input     | RF input, matched to 50 ohm (S11 of -17.4 dB or better), AC-coupled inside |
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside |
 | VCC   | supply    | 1.08 to 1.32 V, reached through 0.5 ohm of package |
 | GND   | ground    | common emitter ground |
 | IREF  | input     | 200 uA sunk by the host, constant over temperature, also in power-down; at most 2 pF to ground |
-| PD    | input     | power-down, CMOS level, high turns the IP off |
+| PD    | input     | power-down, CMOS level, high turns the IP off; 22.8 pF at tt while low |
 
 IREF is the gate line of the PMOS mirror. The table below gives its voltage
 over the corners from the bias bench, so that a host sink can be checked for
@@ -44,11 +44,11 @@ least 0.2 V above ground, the compliance of a plain NMOS sink.
 
 | Corner    | IREF pin | Below die VCC |
 |-----------|----------|---------------|
-| tt        | 0.7602 V | 0.418 V |
-| slow_hot  | 0.6284 V | 0.431 V |
-| slow_cold | 0.5721 V | 0.488 V |
-| fast_cold | 0.9046 V | 0.393 V |
-| fast_hot  | 0.9647 V | 0.332 V |
+| tt        | 0.7600 V | 0.418 V |
+| slow_hot  | 0.6286 V | 0.431 V |
+| slow_cold | 0.5727 V | 0.488 V |
+| fast_cold | 0.9042 V | 0.393 V |
+| fast_hot  | 0.9641 V | 0.333 V |
 
 The host capacitance on IREF shares charge with the gate bypass on every
 rail step, so it is limited to 2 pF. Every bench carries 2 pF on the pin.
@@ -63,75 +63,82 @@ gate bypass on wake-up, which the wake-up figure does not include.
 
 ## 3 Results
 
-The table below gives the figures of `signoff run signoff/rapier.toml`, as
-run by `.ci/run` on a clean clone, at the typical corner and as the worst of
-the five corners of the specification. In these runs the output stage is
-simulated from its extracted layout, and the other blocks from their
-schematics with estimated wire loads. The core's own configuration, `signoff
-run signoff/output_stage.toml`, ends in SIGNOFF PASS, with the whole-circuit
-gain on the extracted core (core_gain) equal to the function row. The last
-two columns give the same benches with the output stage as a schematic
-without wire loads (`signoff sim signoff/rapier.toml BENCH --corner
-tt,slow_hot,slow_cold,fast_cold,fast_hot --schematic`). Extraction found
-454.6 fF of wiring capacitance in the core.
+The table below gives the figures of `signoff run signoff/rapier.toml` at
+the typical corner and as the worst of the corners that each row is judged
+at. The Source column says where each figure comes from: "extracted core"
+means the whole IP in ngspice with the output stage simulated from its
+extracted layout and the other blocks from their schematics with estimated
+wire loads, and "model" means the Verilog-A envelope model fitted at the same
+corner to a power sweep of the extracted core. The run ends in SIGNOFF PASS,
+and so does the core's own configuration, `signoff run
+signoff/output_stage.toml`, with the whole-circuit gain on the extracted core
+(core_gain). Extraction finds 454.6 fF of wiring capacitance in the core. A
+row held at 85 C or at 1.08 V names that condition, and a row of mismatch
+samples has no figure without mismatch.
 
-| Row | Limit | Extracted, tt | Extracted, worst | Worst at | Schematic, tt | Schematic, worst |
-|-----|-------|---------------|------------------|----------|---------------|------------------|
-| Gain at 2.45 GHz, transient (function) | at least 17 dB | 24.35054 dB | 20.35723 dB | slow_hot | 24.27636 dB | 20.27761 dB |
-| Small-signal S21 at 2.45 GHz | at least 17 dB | 24.35352 dB | 20.39730 dB | slow_hot | 24.28077 dB | 20.31912 dB |
-| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000549 | 1.000000445 | fast_cold | 1.000000549 | 1.000000445 |
-| Output P1dB | at least 7 dBm | 10.00814 dBm | 8.519814 dBm | slow_cold | 10.14476 dBm | 8.610433 dBm |
-| PAE at P1dB | at least 12 % | 17.59009 % | 14.74709 % | slow_hot | 18.02483 % | 15.10643 % |
-| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.083694 deg | 1.639451 deg | slow_hot | 0.9758312 deg | 1.601549 deg |
-| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.08262964 dB | 0.1305595 dB | slow_cold | 0.08260184 dB | 0.1306051 dB |
-| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4782327 us | 0.5092488 us | slow_hot | 0.4802150 us | 0.5112465 us |
-| Quiescent power | at most 65 mW (tt) | 51.84711 mW | | | 51.84710 mW | |
-| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % | 3.852562 % | | tt sample 2 | 4.755951 % | |
-| Model P1dB against transistors | at most 0.5 dB | not built | | | | |
-| Peak collector voltage at P1dB (reported) | none | 1.779676 V | 1.990630 V | fast_hot | 1.794262 V | 2.008751 V |
-| EVM, 64-QAM OFDM on the model (stretch) | at most 4.4 % | not built | | | | |
-| Power-down current at 85 C (stretch) | at most 1 uA | 0.4296894 uA | 2.161007 uA | fast_cold, fast_hot | 0.4296887 uA | 2.161006 uA |
-| Input match S11 (project row) | at most -10 dB | -18.40726 dB | -17.50568 dB | slow_hot | -18.42576 dB | -17.53292 dB |
-| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB | | 0.1695346 dB | fast_cold, 1.08 V | | 0.1698539 dB |
-| IREF pin above ground (project row) | at least 0.2 V | 0.7601674 V | 0.5720964 V | slow_cold | 0.7601674 V | 0.5720964 V |
+| Row | Limit | tt | Worst | Worst at | Source |
+|-----|-------|----|-------|----------|--------|
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 26.81176 dB | 23.22675 dB | slow_hot | extracted core |
+| Small-signal S21 at 2.45 GHz | at least 17 dB | 26.80375 dB | 23.25222 dB | slow_hot | extracted core |
+| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000513 | 1.000000416 | fast_cold | extracted core |
+| Output P1dB | at least 7 dBm | 10.17518 dBm | 8.962679 dBm | slow_hot | extracted core |
+| PAE at P1dB | at least 12 % | 19.29987 % | 17.07136 % | slow_hot | extracted core |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 0.9701092 deg | 1.4641 deg | slow_hot | extracted core |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07291991 dB | 0.1150248 dB | slow_cold | extracted core |
+| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4790273 us | 0.5092024 us | slow_hot | extracted core |
+| Quiescent power | at most 65 mW (tt) | 51.86906 mW | | | extracted core |
+| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % | | 3.852921 % | tt sample 2 | extracted core |
+| Model P1dB against transistors | at most 0.5 dB | 0.1171714 dB | 0.1979305 dB | fast_cold | model against extracted core |
+| Peak collector voltage at P1dB (reported) | none | 2.122094 V | 2.34345 V | fast_cold | extracted core |
+| EVM, 64-QAM OFDM 6 dB below P1dB (stretch) | at most 4.4 % | 3.120833 % | 3.167073 % | fast_cold | model |
+| Power-down current at 85 C (stretch, not met) | at most 1 uA | 0.9159139 uA | 3.288396 uA | fast_cold, fast_hot | extracted core |
+| Input match S11 (project row) | at most -10 dB | -18.4439 dB | -17.41267 dB | slow_hot | extracted core |
+| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB | | 0.1563237 dB | fast_cold, 1.08 V | extracted core |
+| Model P1dB (project row) | at least 7 dBm | 10.05801 dBm | 8.865102 dBm | slow_hot | model |
+| IREF pin above ground (project row) | at least 0.2 V | 0.7600076 V | 0.5727026 V | slow_cold | extracted core |
 
-With the core extracted the IP reads 0.08 dB more gain at slow_hot, and
-0.09 dB less P1dB and 0.35 points less PAE at their worst corners. The
-mirror ratio samples differ because the extracted netlist orders its devices
-differently, so each seed draws other values for them. The DC
-figures do not move, since extraction adds capacitance only.
+The datasheet, `doc/datasheet.rst`, gives the same rows with the figures of
+each corner, the fitted model parameters, S-parameter and ruggedness figures
+and the main curves. The model's P1dB lies 0.098 to 0.198 dB below the
+transistors'. The EVM at 6 dB below P1dB is 3.12 to 3.17 %, and the output
+spectrum keeps 6.53 dB or more below the 802.11g transmit mask at every
+corner.
 
 The lowest mu in the band where the IP has gain, 0.5 to 10 GHz, is printed
-beside mu_min: 1.071047 at tt and 1.056820 at slow_hot, both at 10 GHz. The
-compression bench also prints the peaks of stage 3. At P1dB the collector
-reaches 1.780 V at tt and 1.991 V at fast_hot, and the collector-base voltage
-0.980 V and 1.249 V. At 3 dB above P1dB, the peaks of an OFDM record 6 dB
-below P1dB, they are 2.318 V and 1.594 V at fast_hot. Over the whole sweep,
-which ends 10 to 15 dB above the input P1dB, Vcb reaches 2.881 V at
-fast_cold. The driver's own 1 dB compression lies 5.50 dB above its level at
-chain P1dB at tt and 3.97 dB at slow_cold.
+beside mu_min: 1.079709 at tt and 1.075157 at fast_cold, both at 0.5 GHz.
+The compression bench also prints the peaks of stage 3. At P1dB the
+collector reaches 2.122 V at tt and 2.343 V at fast_cold, and the
+collector-base voltage 1.322 V and 1.506 V. At 3 dB above P1dB, the peaks of
+an OFDM record 6 dB below P1dB, Vcb reaches 1.823 V at fast_hot. Over the
+whole sweep, which ends 10 to 15 dB above the input P1dB, Vcb reaches
+2.589 V at fast_cold. RUGGEDNESS_SENTENCE The driver's own 1 dB compression
+lies 7.790 dB above its level at chain P1dB at tt and 6.837 dB at
+slow_cold.
 
 The S-parameters at 2.45 GHz are given below, with the core extracted. The
-output is matched for power, not for S22.
+output is matched for power, not for S22. `make` writes the S-parameters of
+each corner as Touchstone files under `build/touchstone`.
 
 | Corner    | S21 | S11 | S22 |
 |-----------|-----|-----|-----|
-| tt        | 24.35 dB | -18.41 dB | -1.25 dB |
-| slow_hot  | 20.40 dB | -17.51 dB | -0.93 dB |
-| slow_cold | 23.14 dB | -18.93 dB | -0.95 dB |
-| fast_cold | 27.07 dB | -19.45 dB | -1.50 dB |
-| fast_hot  | 23.91 dB | -19.23 dB | -1.57 dB |
+| tt        | 26.80 dB | -18.44 dB | -2.41 dB |
+| slow_hot  | 23.25 dB | -17.41 dB | -1.93 dB |
+| slow_cold | 25.98 dB | -18.81 dB | -1.95 dB |
+| fast_cold | 29.19 dB | -19.60 dB | -2.68 dB |
+| fast_hot  | 26.00 dB | -19.35 dB | -2.81 dB |
 
 Items still open, with their reasons, are listed in `signoff/pending`. The
-design review and its cover are in `doc/design_review.rst`, the failures met
-so far in `doc/design_failures.rst`, the long mismatch run in
-`doc/mismatch.rst`, the crossings in `doc/crossings.rst`, and the CPU time of
-each bench in `doc/bench_times.rst`.
+datasheet is `doc/datasheet.rst`. The design review and its cover are in
+`doc/design_review.rst`, the failures met so far in
+`doc/design_failures.rst`, the ruggedness run in `doc/ruggedness.rst`, the
+long mismatch run in `doc/mismatch.rst`, the crossings in
+`doc/crossings.rst`, and the CPU time of each bench in
+`doc/bench_times.rst`.
 
 ## 4 Bias
 
 The mirror copies IREF into ref2 (2.4 mA nominal, QR2 of 6 emitters) and
-ref3 (3.8 mA nominal, QR3 of 8 emitters). The output PMOS keep only 0.148 V
+ref3 (3.8 mA nominal, QR3 of 8 emitters). The output PMOS keep only 0.149 V
 of source-drain voltage at slow_cold, where the reference device sits at its
 V_SG of 0.484 V, so the mirror runs below its ratio there. The table below
 gives the replica currents from the bias bench against 19 and 12 times the
@@ -140,11 +147,11 @@ judges, is not affected.
 
 | Corner    | ref3 replica | Error | ref2 replica | Error | PMOS Vsd (ref3) |
 |-----------|--------------|-------|--------------|-------|-----------------|
-| tt        | 3.678 mA | -3.2 % | 2.338 mA | -2.6 % | 0.310 V |
-| slow_hot  | 3.544 mA | -6.7 % | 2.271 mA | -5.4 % | 0.222 V |
-| slow_cold | 3.387 mA | -10.9 % | 2.161 mA | -10.0 % | 0.148 V |
-| fast_cold | 3.798 mA | -0.1 % | 2.406 mA | +0.2 % | 0.405 V |
-| fast_hot  | 3.861 mA | +1.6 % | 2.450 mA | +2.1 % | 0.486 V |
+| tt        | 3.679 mA | -3.2 % | 2.339 mA | -2.5 % | 0.310 V |
+| slow_hot  | 3.547 mA | -6.7 % | 2.273 mA | -5.3 % | 0.222 V |
+| slow_cold | 3.390 mA | -10.8 % | 2.163 mA | -9.9 % | 0.149 V |
+| fast_cold | 3.797 mA | -0.1 % | 2.405 mA | +0.2 % | 0.405 V |
+| fast_hot  | 3.858 mA | +1.5 % | 2.448 mA | +2.0 % | 0.486 V |
 
 The output AM under supply ripple against the host capacitance on IREF is
 given below for the two corners that set the pin's limit, on the extracted
@@ -159,10 +166,10 @@ fast_cold on the 1.08 V supply from `signoff sim signoff/rapier.toml ripple
 | fast_cold at 1.08 V | 0.1642161 dB | 0.1695346 dB | 0.1748321 dB | | |
 
 The pin is stated for 2 pF. There the ripple bench of the sign-off run reads
-0.08262964 dB at tt, 0.07554995 dB at slow_hot, 0.1305595 dB at slow_cold,
-0.0996062 dB at fast_cold and 0.06785296 dB at fast_hot, and the row of the
-project's own at fast_cold on the 1.08 V supply reads 0.1695346 dB, the
-least margin of the design (0.030 dB).
+0.07291991 dB at tt, 0.0647646 dB at slow_hot, 0.1150248 dB at slow_cold,
+0.09119915 dB at fast_cold and 0.05801416 dB at fast_hot, and the row of the
+project's own at fast_cold on the 1.08 V supply reads 0.1563237 dB, the
+least margin of the design (0.044 dB).
 
 ## 5 Core layout
 
