@@ -88,7 +88,7 @@ The table below lists the findings of the plan review.
      - The reference gate is bypassed to VCC with 750 pF (250 pF in the
        first circuit, where the plan's 2 % still moved the output 0.1 dB).
        A source header for power-down keeps that bypass charged, so wake-up
-       from the DC power-down state takes 0.478 us.
+       from the DC power-down state takes 0.479 us.
      - ripple bench at tt, then at every corner (am_pp_db).
    * - R8
      - The driver collector carries the ripple through a 10 pF DC block into
@@ -152,7 +152,7 @@ The table below lists the findings of the plan review.
        degeneration from 62.5 ohm to 59 ohm, which puts the mean ratio
        error of 100 samples at -0.64 % (stage 3) at tt and +0.76 % at
        fast_hot.
-     - bias bench at tt (ratio3_error_pct, 0.798 %); doc/mismatch.rst.
+     - bias bench at tt (ratio3_error_pct, 0.799 %); doc/mismatch.rst.
 
 3 Second reading of the plan
 ============================
@@ -213,7 +213,7 @@ not foresee.
      - An rsil feed resistor between VCC and the choke damps the tank below
        the band (17 ohm at first, 8.5 ohm since R1 asked for headroom), and
        the stage-3 base loading is 6.7 ohm. The lowest mu from 0.5 to
-       10 GHz is 1.056820 (slow_hot).
+       10 GHz is 1.075157 (fast_cold).
      - sparam bench at every corner (mu_min).
    * - B2
      - At slow_cold the mirror outputs sit at 0.17 V while the reference
@@ -265,8 +265,8 @@ as it is now.
        750 pF. A longer mirror L (1 um) also helped but slowed wake-up from
        a long power-down to 0.638 us at slow_cold, so it was not used. The
        pin was first stated for 10 pF, until G1 below brought it to 2 pF.
-     - ripple bench at every corner with 2 pF (0.1305595 dB at slow_cold)
-       and row ripple_am_low_supply (0.1695346 dB at fast_cold on 1.08 V);
+     - ripple bench at every corner with 2 pF (0.1150248 dB at slow_cold)
+       and row ripple_am_low_supply (0.1563237 dB at fast_cold on 1.08 V);
        the recorded host-capacitance sweep in the README, section 4.
    * - C2
      - Stage 3 works at its BVceo condition, and the peak collector voltage
@@ -275,7 +275,7 @@ as it is now.
      - serious
      - The compression bench prints peak Vce and Vcb at P1dB and 3 dB above
        it, and over the sweep. At fast_hot, 3 dB above P1dB, they are
-       2.318 V and 1.594 V. Under a 3:1 load at eight phases, 3 dB above
+       2.536 V and 1.823 V. Under a 3:1 load at eight phases, 3 dB above
        P1dB, Vcb reaches 2.511 V at fast_hot and Vce 3.313 V at fast_cold,
        both at 90 degrees, so the collector needs no second-harmonic
        termination.
@@ -286,7 +286,7 @@ as it is now.
      - The input was not 50 ohm (S11 of -2.3 to -3.2 dB).
      - serious
      - A 2.09 pF series capacitor and a 4.68 nH shunt coil to ref2, with
-       the 92 ohm shunt kept as the pad. S11 is -17.51 dB or better at every
+       the 92 ohm shunt kept as the pad. S11 is -17.41 dB or better at every
        corner, and S21 at tt rose 0.4 dB.
      - sparam bench at every corner, row input_match (s11_db at most
        -10 dB).
@@ -319,7 +319,7 @@ as it is now.
        12.82 %.
      - minor
      - QR3 has 8 emitters, QR2 6, and the stage-3 ballast drops 25 mV. The
-       worst of 100 samples is 8.006 % at tt and 9.100 % at fast_hot.
+       worst of 100 samples is 8.004 % at tt and 9.102 % at fast_hot.
      - bias bench in CI (ten samples, with the spread printed by signoff);
        `make mismatch`, recorded in doc/mismatch.rst.
    * - C9
@@ -329,7 +329,7 @@ as it is now.
      - minor
      - 1 dB steps, the command benches restate signoff's parameters below
        the harness, and the README's bias table gives the replica currents
-       at every corner (10.9 % and 10.0 % below ratio at slow_cold).
+       at every corner (10.8 % and 9.9 % below ratio at slow_cold).
      - ripple bench (pin_dbm, pout_target_dbm); tests/test_spice.py; bias
        bench at every corner.
 
@@ -362,7 +362,7 @@ circuit. The table below lists those findings.
      - serious
      - The wake-up bench is a command bench: a powered-on run gives the
        reference gain, and a second run starts from the DC power-down state
-       (PD high from t = 0). Wake-up takes 0.5092488 us at slow_hot, the
+       (PD high from t = 0). Wake-up takes 0.5092024 us at slow_hot, the
        worst corner.
      - wakeup bench at every corner (settle_us, final_gain_error_db,
        off_gain_db).
@@ -376,7 +376,7 @@ circuit. The table below lists those findings.
      - serious
      - The bias bench prints the IREF pin voltage and the reference device's
        current, and a row of the project's own holds the pin at least 0.2 V
-       above ground. The lowest is 0.5720964 V at slow_cold.
+       above ground. The lowest is 0.5727026 V at slow_cold.
      - bias bench at every corner, row iref_compliance.
    * - F5
      - The input match had two forms.
@@ -395,7 +395,7 @@ circuit. The table below lists those findings.
      - minor
      - Rerun with the output stage extracted: mu_min over 1 MHz to 30 GHz is
        1.000000445 or more, at 1 MHz, at every corner, and the worst of 100
-       samples at fast_hot is 9.100 %.
+       samples at fast_hot is 9.102 %.
      - sparam bench at every corner; `make mismatch`.
 
 7 Review of the changed design
@@ -424,7 +424,7 @@ findings.
      - The pin is stated for 2 pF and every bench carries 2 pF. A mirror L
        of 1 um reached only 0.1972 dB there with 10 pF and slowed wake-up,
        so it was not used. The case is kept as a row of the project's own.
-     - row ripple_am_low_supply (fast_cold at 1.08 V, 0.1695346 dB); the
+     - row ripple_am_low_supply (fast_cold at 1.08 V, 0.1563237 dB); the
        sweep in the README, section 4.
    * - G2
      - The bias bypasses were single cap_cmim devices of up to 707 um
@@ -442,7 +442,7 @@ findings.
      - minor
      - The 0.2 dB band is centred on the powered-on reference gain.
      - tests/test_envelope.py::test_settle_judged_against_the_reference;
-       wakeup bench at every corner (0.5092488 us at slow_hot).
+       wakeup bench at every corner (0.5092024 us at slow_hot).
 
 8 Findings of the model and datasheet work
 ==========================================
