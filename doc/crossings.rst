@@ -43,46 +43,46 @@ outside CI, with this command for every bench and corner:
 
 The function and sparam benches cover the signal path (driver, interstage,
 output stage and output network), and the bias and ripple benches cover the
-bias. The mu figures were read from the sparam post script's output of a
-second run of the same command, because signoff's summary line rounds them.
+bias. The mu figures were read from the sparam post script's output of one
+more run, `signoff sim benches/crossings.toml sparam --corner` with the six
+crossings, because signoff's summary line rounds them.
 
 3 Results
 =========
 
 The tables below give every figure that a row judges, from the extracted
 output stage and the other blocks' schematics, with 2 pF on IREF. Every row
-is met at every crossing.
+is met at every crossing. The ripple figure is that of row ripple_am at the
+crossing's own supply.
 
 ================= ============== ============== ============== ==============
 Figure            slow_cold_high fast_hot_low   slow_fast_rc   fast_slow_rc
 ================= ============== ============== ============== ==============
-gain_db           23.63654 dB    23.53800 dB    21.61982 dB    25.96023 dB
-s21_db            23.68661 dB    23.50794 dB    21.58989 dB    26.00954 dB
-s11_db            -18.94629 dB   -19.18559 dB   -18.21077 dB   -19.27229 dB
-mu_min            1.000000664    1.000000445    1.000000445    1.000000665
-mu_band_min       1.058409762    1.084408969    1.084761807    1.060641782
-power_mw          57.18915 mW    46.83032 mW    44.82021 mW    59.23447 mW
-iref_pin_v        0.8115393 V    0.7252818 V    0.6282681 V    0.9047636 V
-am_pp_db          0.06787065 dB  0.09979763 dB  0.09932796 dB  0.07680912 dB
+gain_db           26.49511 dB    25.64122 dB    23.74149 dB    28.79525 dB
+s21_db            26.53142 dB    25.60389 dB    23.70412 dB    28.83093 dB
+s11_db            -18.82592 dB   -19.30746 dB   -18.32671 dB   -19.16233 dB
+mu_min            1.000000621    1.000000416    1.000000416    1.000000621
+mu_band_min       1.083173151    1.075107789    1.074997060    1.081829009
+power_mw          57.23728 mW    46.82370 mW    44.85859 mW    59.22699 mW
+iref_pin_v        0.8117033 V    0.7246713 V    0.6284280 V    0.9044084 V
+am_pp_db          0.05968175 dB  0.08918016 dB  0.08386767 dB  0.06954782 dB
 ================= ============== ============== ============== ==============
 
 ================= ============== ==============
 Figure            fast_cold_low  slow_hot_high
 ================= ============== ==============
-gain_db           26.47909 dB    20.72306 dB
-s21_db            26.44233 dB    20.76324 dB
-s11_db            -19.54813 dB   -17.56098 dB
-mu_min            1.000000444    1.000000666
-mu_band_min       1.090654967    1.057086850
-power_mw          44.62352 mW    57.52308 mW
-iref_pin_v        0.6658122 V    0.8685656 V
-am_pp_db          0.1695346 dB   0.04753121 dB
+gain_db           28.60506 dB    23.58311 dB
+s21_db            28.56160 dB    23.60880 dB
+s11_db            -19.69358 dB   -17.46980 dB
+mu_min            1.000000414    1.000000622
+mu_band_min       1.074667952    1.083105439
+power_mw          44.64313 mW    57.54848 mW
+iref_pin_v        0.6655717 V    0.8684512 V
+am_pp_db          0.1563237 dB   0.04594072 dB
 ================= ============== ==============
 
 The quiescent power row applies at tt alone and is shown for the supply
-current. The lowest gain, 20.72306 dB, comes at slow_hot_high, and the
-highest ripple, 0.1695346 dB at fast_cold_low, is the least margin of the
-design. That case is now a row of the project's own in CI
+current. The lowest gain, 23.58311 dB, comes at slow_hot_high, and the
+highest ripple, 0.1563237 dB at fast_cold_low, is the least margin of the
+design. That case is a row of the project's own in CI
 (ripple_am_low_supply, fast_cold at 1.08 V), which reads the same figure.
-The mirror PMOS keep 0.170 V of source-drain voltage at fast_cold_low,
-against 0.148 V at slow_cold.
