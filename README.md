@@ -162,8 +162,8 @@ fast_cold on the 1.08 V supply from `signoff sim signoff/rapier.toml ripple
 
 | Host capacitance on IREF | 1 pF | 2 pF | 3 pF | 5 pF | 10 pF |
 |--------------------------|------|------|------|------|-------|
-| slow_cold | 0.1277129 dB | 0.1305595 dB | 0.1333970 dB | 0.1390441 dB | 0.1530033 dB |
-| fast_cold at 1.08 V | 0.1642161 dB | 0.1695346 dB | 0.1748321 dB | | |
+| slow_cold | 0.1123663 dB | 0.1150248 dB | 0.1178242 dB | 0.1235630 dB | 0.1377486 dB |
+| fast_cold at 1.08 V | 0.1510108 dB | 0.1563237 dB | 0.1616159 dB | | |
 
 The pin is stated for 2 pF. There the ripple bench of the sign-off run reads
 0.07291991 dB at tt, 0.0647646 dB at slow_hot, 0.1150248 dB at slow_cold,
