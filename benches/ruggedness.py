@@ -32,10 +32,13 @@ WINDOW  = 20e-9
 SENSE_V = 0.1
 
 # A 10 ps step reads peak Vcb tens of millivolts high, so the step is 5 ps.
+# The drive rises over the first 10 ns, since a full tone from t = 0 stopped
+# more runs on a time step too small, and the figures are read long after.
 # Deep in saturation (c3 near 0.1 V, Vbc near 0.85 V) some runs stop on a time
 # step too small. A run that stops is repeated with a larger gmin, then with
 # reltol 1e-3 as well, and last with gear integration in place of trap.
 MAX_STEP = 5e-12
+RAMP     = 10e-9
 RETRIES  = (("trap", ""), ("trap", "gmin=1e-10"), ("trap", "gmin=1e-10 reltol=1e-3"),
             ("gear", "gmin=1e-10 reltol=1e-3"))
 
@@ -130,7 +133,7 @@ def overdriven(folder, phase, pin_dbm):
     for method, options in RETRIES:
         extra = f".option {options}\n" if options else ""
         body = FIXTURE.format(harness=harness(), method=method) + load_line(phase, "rfout") + SENSE + extra + f"""
-vrf     src   0     sin(0 {emf:.6e} {CARRIER_HZ})
+brf     src   0     v = {emf:.6e}*min(1, time/{RAMP})*sin(2*pi*{CARRIER_HZ}*time)
 .control
 save v(far) v(xdut.c3) v(xdut.b3) v(xdut.ref3) i(vsense)
 tran {MAX_STEP} {STOP} 0 {MAX_STEP}
