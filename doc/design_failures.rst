@@ -324,5 +324,7 @@ core extracted, S21 at slow_cold is 2.84 dB higher, P1dB
 is 9.201586 dBm against 8.519814 dBm, and the driver margin is 6.837426 dB
 there and 7.121812 dB or more at the other corners. The collector swings
 further, so peak Vcb 3 dB above P1dB rises from 1.594 V to 1.823 V at
-fast_hot, and the ruggedness run was repeated on the new match.
+fast_hot. Under the 3:1 load of the ruggedness run the worst peak Vcb rises
+from 2.511 V (fast_hot, 90 degrees) to 2.660 V (fast_cold, 45 degrees),
+still under the 3.0 V limit.
 

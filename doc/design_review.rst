@@ -276,9 +276,8 @@ as it is now.
      - The compression bench prints peak Vce and Vcb at P1dB and 3 dB above
        it, and over the sweep. At fast_hot, 3 dB above P1dB, they are
        2.536 V and 1.823 V. Under a 3:1 load at eight phases, 3 dB above
-       P1dB, Vcb reaches 2.511 V at fast_hot and Vce 3.313 V at fast_cold,
-       both at 90 degrees, so the collector needs no second-harmonic
-       termination.
+       P1dB, Vcb reaches 2.660 V and Vce 3.487 V, both at fast_cold and
+       45 degrees, so the collector needs no second-harmonic termination.
      - compression bench at every corner (vce_peak_v, vcb_peak_v,
        vce_peak_3db_v, vcb_peak_3db_v); `make ruggedness`
        (doc/ruggedness.rst).
@@ -386,7 +385,7 @@ circuit. The table below lists those findings.
    * - F6
      - A second-harmonic termination costs P1dB and PAE.
      - minor
-     - Not added, because the ruggedness run keeps Vcb 0.489 V under
+     - Not added, because the ruggedness run keeps Vcb 0.340 V under
        3.0 V at its worst phase.
      - `make ruggedness` (doc/ruggedness.rst).
    * - F7

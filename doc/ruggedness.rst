@@ -34,10 +34,12 @@ transients start, and every phase lies within 1e-7 degree of its nominal
 angle.
 
 Each phase runs for 160 ns with trapezoidal integration and a 5 ps maximum
-step. The figures are read over the last 20 ns (49 carrier cycles) and
-compared with the 20 ns before. The largest change between the two windows
-was 0.18 mV in peak Vcb and 0.026 uA in the mean base current of a finger,
-so every phase had settled. The figures are:
+step. The drive rises over the first 10 ns, because a full tone from t = 0
+stopped more runs on a time step too small. The figures are read over the
+last 20 ns (49 carrier cycles) and compared with the 20 ns before. The
+largest change between the two windows was 0.55 mV in peak Vce, 0.14 mV in
+peak Vcb and 0.028 uA in the mean base current of a finger, so every phase
+had settled. The figures are:
 
 - peak Vce, taken from c3 to ground, because the drawn core has no emitter
   net to probe, so the figure errs high by the ballast drop,
@@ -49,10 +51,10 @@ so every phase had settled. The figures are:
 - the fundamental output power delivered into the line.
 
 Some runs stop on a time step too small while stage 3 sits deep in
-saturation (c3 near 0.1 V). Such a run is repeated with gmin raised to
-1e-10 and, if it stops again, with reltol 1e-3 as well. At fast_cold the
-90 degree run needed the larger gmin, and at fast_hot the 45 degree run
-needed the larger gmin and the 90 degree run both settings.
+saturation. Such a run is repeated with gmin raised to 1e-10, then with
+reltol 1e-3 as well, and last with gear integration. In the run below only
+the 45 degree phase needed a repeat: at fast_cold it ran with the larger
+gmin, and at fast_hot with the larger gmin and reltol 1e-3.
 
 3 Command
 =========
@@ -67,7 +69,7 @@ other blocks from their schematics and estimated wire loads, in one run of
 
 benches/ruggedness.toml includes the sign-off configuration whole, so the
 corners, models and extracted core are those of CI. The fast_cold corner
-took 668 s and fast_hot 743 s, each on one core with the two corners in
+took 686 s and fast_hot 700 s, each on one core with the two corners in
 parallel.
 
 4 Compression point and drive
@@ -79,8 +81,8 @@ drive level of the mismatched runs.
 =========== ============== =============== ==============
 Corner      Input P1dB     Output P1dB     Drive
 =========== ============== =============== ==============
-fast_cold   -15.08990 dBm  11.01803 dBm    -12.08990 dBm
-fast_hot    -11.87780 dBm  11.06341 dBm    -8.877805 dBm
+fast_cold   -17.10876 dBm  11.11586 dBm    -14.10876 dBm
+fast_hot    -14.06089 dBm  10.97218 dBm    -11.06089 dBm
 =========== ============== =============== ==============
 
 5 Results by phase
@@ -93,14 +95,14 @@ reflection at RFOUT.
 Phase  Peak Vce   Peak Vcb   Base current   Output power
                              a finger
 ====== ========== ========== ============== =============
-0      2.723966 V 1.890753 V 0.3985973 uA   11.94092 dBm
-45     2.731564 V 1.932104 V 4.432612 uA    11.75647 dBm
-90     3.312777 V 2.484863 V 2.744735 uA    11.51308 dBm
-135    2.889652 V 2.031233 V -0.2071227 uA  11.08375 dBm
-180    2.264515 V 1.408895 V 0.008516661 uA 10.14871 dBm
-225    2.048687 V 1.205901 V 0.2323215 uA   9.166766 dBm
-270    2.095453 V 1.256587 V 0.2068174 uA   9.437129 dBm
-315    2.430061 V 1.594651 V -0.02111808 uA 10.71744 dBm
+0      3.096523 V 2.289392 V 5.795301 uA    10.10064 dBm
+45     3.487026 V 2.660129 V 1.846804 uA    10.42178 dBm
+90     2.893745 V 2.045473 V 0.07318675 uA  10.15021 dBm
+135    2.458269 V 1.615418 V -0.3044455 uA  10.44789 dBm
+180    2.139105 V 1.302100 V 0.1585805 uA   9.858942 dBm
+225    1.882814 V 1.015697 V 0.1808526 uA   10.30092 dBm
+270    2.491806 V 1.649715 V -0.1445461 uA  11.37111 dBm
+315    2.784057 V 1.957632 V 3.895629 uA    10.42507 dBm
 ====== ========== ========== ============== =============
 
 The table below gives the same figures at fast_hot.
@@ -109,22 +111,21 @@ The table below gives the same figures at fast_hot.
 Phase  Peak Vce   Peak Vcb   Base current   Output power
                              a finger
 ====== ========== ========== ============== =============
-0      2.692080 V 1.959089 V 1.028299 uA    11.84030 dBm
-45     2.718604 V 2.032862 V 5.749367 uA    11.66024 dBm
-90     3.232871 V 2.510626 V 3.273204 uA    11.44648 dBm
-135    2.865772 V 2.103056 V -0.2522738 uA  11.06452 dBm
-180    2.311799 V 1.545393 V 0.01403747 uA  10.29868 dBm
-225    2.074821 V 1.326640 V 0.4944745 uA   9.373275 dBm
-270    2.101396 V 1.361836 V 0.4560525 uA   9.608288 dBm
-315    2.449251 V 1.714119 V -0.05349048 uA 10.87247 dBm
+0      3.070288 V 2.368273 V 5.722705 uA    9.978098 dBm
+45     3.358914 V 2.632364 V 0.7698159 uA   10.27471 dBm
+90     2.851093 V 2.100602 V -0.4830088 uA  10.05396 dBm
+135    2.447751 V 1.701231 V -0.6064656 uA  10.44824 dBm
+180    2.129598 V 1.391442 V 0.3387513 uA   9.879807 dBm
+225    1.849850 V 1.074711 V 0.4281487 uA   10.27119 dBm
+270    2.452689 V 1.708825 V -0.1636889 uA  11.22474 dBm
+315    2.757643 V 2.030889 V 3.569163 uA    10.31261 dBm
 ====== ========== ========== ============== =============
 
-The collector peaks at 90 degrees, where the load at the pin is 30 + j40 ohm.
-At 45 and 90 degrees the collector also falls to 0.10 to 0.12 V in each
-cycle, which forward-biases the base-collector junction by up to 0.86 V, and
-the mean base current rises to 3 to 6 uA a finger. The small negative base
-currents at 135 and 315 degrees lie within the step error of the figure
-(section 7), and at 135 degrees a 2.5 ps step reads them positive.
+The collector peaks at 45 degrees, where the load at the pin is
+69 + j65 ohm. Near 0 and 315 degrees the collector falls far enough in each
+cycle to forward-bias the base-collector junction, and the mean base current
+rises to 3.6 to 5.8 uA a finger. The small negative base currents lie within
+the step error of the figure (section 7).
 
 6 Worst figures
 ===============
@@ -135,46 +136,39 @@ the project's limit and the kit's minimum breakdown voltages.
 ============================== ============ ============== ==============
 Figure                         Limit        fast_cold      fast_hot
 ============================== ============ ============== ==============
-Peak Vcb (vcb_peak_v)          under 3.0 V  2.484863 V     2.510626 V
-                                            at 90 deg      at 90 deg
-Peak Vce (vce_peak_v)          reported     3.312777 V     3.232871 V
-                                            at 90 deg      at 90 deg
-Lowest mean finger base        reported     -0.2071227 uA  -0.2522738 uA
+Peak Vcb (vcb_peak_v)          under 3.0 V  2.660129 V     2.632364 V
+                                            at 45 deg      at 45 deg
+Peak Vce (vce_peak_v)          reported     3.487026 V     3.358914 V
+                                            at 45 deg      at 45 deg
+Lowest mean finger base        reported     -0.3044455 uA  -0.6064656 uA
 current (ib_finger_min_ua)                  at 135 deg     at 135 deg
 ============================== ============ ============== ==============
 
-Peak Vcb stays 0.489 V under the 3.0 V limit and 1.289 V under BVcbo at its
-worst (fast_hot, 90 degrees), so the second-harmonic termination at the
-collector is not needed. Peak Vce reaches 2.4 times BVceo, which the design
-accepts because the base is held at low impedance and the mean base current
-does not reverse by more than the step error of its figure.
+Peak Vcb stays 0.340 V under the 3.0 V limit and 1.140 V under BVcbo at its
+worst (fast_cold, 45 degrees), so the second-harmonic termination at the
+collector is not needed. Peak Vce reaches 2.5 times BVceo, which the design
+accepts because the base is held at low impedance.
 
 7 Accuracy
 ==========
 
-The mean base current is a drop of a fraction of a millivolt between two
-nodes that swing by several hundred millivolts, so it depends on the time
-step more than the peaks do. The table below compares the 5 ps step of the
-tables with single runs of the same decks at other steps.
+The peaks depend on the integration method at the phases that run deep into
+saturation. At fast_cold and 45 degrees, edited copies of the run's deck
+(`ngspice -b`, 5 ps step, gmin 1e-10, reltol 1e-3, the same extracted core)
+read the peaks below.
 
-=============== ====== ========== ============== ====================
-Corner, phase   Step   Peak Vcb   Base current   Options
-                                  a finger
-=============== ====== ========== ============== ====================
-fast_cold, 90   10 ps  2.512002 V 1.483483 uA    reltol 1e-3
-fast_cold, 90   5 ps   2.486449 V 2.599809 uA    reltol 1e-3
-fast_cold, 90   5 ps   2.484863 V 2.744735 uA    gmin 1e-10 (tables)
-fast_cold, 135  5 ps   2.031233 V -0.2071227 uA  project's (tables)
-fast_cold, 135  2.5 ps 2.020105 V 0.3876315 uA   project's
-fast_hot, 135   5 ps   2.103056 V -0.2522738 uA  project's (tables)
-fast_hot, 135   2.5 ps 2.091794 V 0.7264448 uA   project's
-=============== ====== ========== ============== ====================
+=========================== ========== ==========
+Integration                 Peak Vcb   Peak Vce
+=========================== ========== ==========
+trapezoidal (the table)     2.660129 V 3.487026 V
+trapezoidal, xmu 0.4        2.5726 V   3.4038 V
+gear                        2.6665 V   3.4938 V
+=========================== ========== ==========
 
-Halving the step from 5 ps to 2.5 ps lowers peak Vcb by 11 mV, so the peaks
-of the tables err high by about that much. The base current moves by up to
-1.1 uA a finger between steps, so only its larger values (3 to 6 uA at 45
-and 90 degrees) are resolved, and its sign is not resolved where it reads
-below about 1 uA. The runs other than those of
-the tables were made with `ngspice -b` on copies of the decks that `make
-ruggedness` wrote, with the step or the options changed, on the same
-extracted core.
+The damped trapezoidal rule reads 0.09 V lower and gear 6 mV higher, so
+Vcb keeps at least 0.33 V of margin to 3.0 V. The mean base current is a
+drop of a fraction of a millivolt between two nodes that swing by several
+hundred millivolts, and on the output match before the present one a
+halved step moved it by up to 1.1 uA a finger. Its values below about 1 uA,
+and their sign, are therefore not resolved. That step check was not
+repeated on the present match.

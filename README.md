@@ -111,7 +111,7 @@ collector reaches 2.122 V at tt and 2.343 V at fast_cold, and the
 collector-base voltage 1.322 V and 1.506 V. At 3 dB above P1dB, the peaks of
 an OFDM record 6 dB below P1dB, Vcb reaches 1.823 V at fast_hot. Over the
 whole sweep, which ends 10 to 15 dB above the input P1dB, Vcb reaches
-2.589 V at fast_cold. RUGGEDNESS_SENTENCE The driver's own 1 dB compression
+2.589 V at fast_cold. Under a 3:1 load at eight phases, 3 dB above P1dB, Vcb reaches 2.660 V and Vce 3.487 V at fast_cold and 45 degrees (`make ruggedness`, doc/ruggedness.rst), so no second-harmonic termination is needed. The driver's own 1 dB compression
 lies 7.790 dB above its level at chain P1dB at tt and 6.837 dB at
 slow_cold.
 
@@ -197,7 +197,10 @@ make          # project venv, sizing report, core layout, model, Touchstone view
 make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-FRESH_TIMES
+From a fresh clone with an empty HOME, `make` took 38.5 s and `make test`
+10 min 0 s on the 8-core development machine, venv included, while another
+run kept two of the cores busy. `make` also writes the Touchstone views and
+compiles the model.
 
 Outside CI, `make datasheet` reruns the sign-off and rewrites the tables and
 plots of the datasheet under `doc/datasheet`, `make ruggedness` runs the
