@@ -9,7 +9,9 @@ are biased from one 200 uA host reference through a PMOS mirror into
 diode-connected replicas that sit beside the stages they bias, and base current
 reaches each stage through resistors rather than chokes. The IP runs from a
 1.08 to 1.32 V rail that it shares with the baseband logic. The output stage
-with its replica is the drawn core.
+with its replica is the drawn core. A Verilog-A envelope model for OpenVAF,
+fitted at each corner to the transistors, carries the gain, compression and
+AM-PM into system simulation, and the datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
