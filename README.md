@@ -103,7 +103,7 @@ The datasheet, `doc/datasheet.rst`, gives the same rows with the figures of
 each corner, the fitted model parameters, S-parameter and ruggedness figures
 and the main curves. The model's P1dB lies 0.098 to 0.198 dB below the
 transistors'. The EVM at 6 dB below P1dB is 3.12 to 3.17 %, and the output
-spectrum keeps 6.53 dB or more below the 802.11g transmit mask at every
+spectrum keeps 6.526 dB or more below the 802.11g transmit mask at every
 corner.
 
 The lowest mu in the band where the IP has gain, 0.5 to 10 GHz, is printed
