@@ -102,7 +102,7 @@ samples has no figure without mismatch.
 The datasheet, `doc/datasheet.rst`, gives the same rows with the figures of
 each corner, the fitted model parameters, S-parameter and ruggedness figures
 and the main curves. The model's P1dB lies 0.098 to 0.198 dB below the
-transistors'. The EVM at 6 dB below P1dB is 3.12 to 3.17 %, and the output
+transistors'. The EVM at 6 dB below P1dB is 3.119 to 3.167 %, and the output
 spectrum keeps 6.526 dB or more below the 802.11g transmit mask at every
 corner.
 
