@@ -14,8 +14,8 @@ from rapier.sweep import power_sweep
 
 SOURCE = project_root() / "model" / "rapier_driver.va"
 
-# The fit runs up to 3 dB above the input P1dB, where the peaks of the OFDM
-# record 6 dB below P1dB reach.
+# The fit runs up to 3 dB above the input P1dB. The OFDM record 6 dB below
+# P1dB peaks 10.25 dB above its mean, so about 3e-5 of its samples lie higher.
 FIT_ABOVE_DB = 3.0
 
 # Input phase of the model sweep, so that both envelope inputs carry signal
@@ -23,7 +23,8 @@ SWEEP_TURN = np.radians(30.0)
 HOLD       = 1e-9
 RAMP       = 10e-12
 
-# 1200 symbols of 64-QAM hold the EVM to about 0.05 % point between seeds
+# 1200 symbols of 64-QAM spread the EVM by a standard deviation of about
+# 0.05 % point between seeds
 RECORD_SEED = 2450
 BACKOFF_DB  = 6.0
 

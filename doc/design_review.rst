@@ -311,7 +311,7 @@ as it is now.
      - mu_min showed no real margin, and the sweep stopped at 29.5 GHz.
      - minor
      - The sweep ends on 30 GHz, and the lowest mu from 0.5 to 10 GHz is
-       printed with its frequency: 1.056820 at slow_hot, at 10 GHz.
+       printed with its frequency: 1.075157 at fast_cold, at 0.5 GHz.
      - sparam bench at every corner (mu_band_min, mu_band_ghz, last_ghz).
    * - C8
      - The worst of ten samples was 8.0 %, and 100 samples at tt reached
@@ -393,7 +393,7 @@ circuit. The table below lists those findings.
        samples at fast_hot was 9.83 %.
      - minor
      - Rerun with the output stage extracted: mu_min over 1 MHz to 30 GHz is
-       1.000000445 or more, at 1 MHz, at every corner, and the worst of 100
+       1.000000416 or more, at 1 MHz, at every corner, and the worst of 100
        samples at fast_hot is 9.102 %.
      - sparam bench at every corner; `make mismatch`.
 
@@ -446,8 +446,11 @@ findings.
 8 Findings of the model and datasheet work
 ==========================================
 
-The work on the model, the ruggedness run and the datasheet found the cases
-below. None of them changes the architecture.
+The work on the model, the ruggedness run and the datasheet found H1. A
+reader who had no part in the design then reviewed the changed output match,
+the header, the model with its bench, the ruggedness run and the datasheet,
+with runs on copies, and found H2 to H7. None of them changes the
+architecture.
 
 .. list-table::
    :header-rows: 1
@@ -471,4 +474,45 @@ below. None of them changes the architecture.
        after three recorded attempts.
      - powerdown bench at every corner at 85 C; doc/design_failures.rst
        section 16.
+   * - H2
+     - The eight phases of the ruggedness run missed the worst phase:
+       edited copies at fast_cold read Vcb 2.681 V at 40 degrees against
+       2.660 V at 45, and at 35 degrees no run finished.
+     - serious
+     - Not fixed. The limit holds with 0.32 V of margin at every phase
+       that ran, and the finer grid is listed in signoff/pending.
+     - doc/ruggedness.rst section 6.
+   * - H3
+     - The datasheet rated the RF input as the P1dB of each corner plus
+       3 dB, and -11.1 dBm, the fast_hot rating, raised Vcb at fast_cold to
+       3.044 V.
+     - serious
+     - One rating for every corner, -14.1 dBm, set by fast_cold.
+     - doc/datasheet.rst section 4; doc/ruggedness.rst section 6.
+   * - H4
+     - The model's phase error was given inside the fit window only. Over
+       the whole sweep the compiled model overstates AM-PM by up to
+       24 degrees at 0 dBm of input, because beta fits to about zero.
+     - serious
+     - The datasheet gives the whole-sweep errors beside the fit errors and
+       states the model valid to 3 dB above the input P1dB.
+     - model bench (sweep_gain_error_db, sweep_phase_error_deg).
+   * - H5
+     - The mask margin mostly measures the record, which keeps 7.671 dB
+       alone, and the seed spread and peak level were worded loosely.
+     - minor
+     - The datasheet gives the record's own margin, the spread over eight
+       seeds (3.118 to 3.258 %) and its peak-to-average ratio.
+     - doc/datasheet.rst section 8.
+   * - H6
+     - A comment of the model called its input the source EMF, while the
+       bench drives it with the 50 ohm wave, half the EMF.
+     - minor
+     - The comment gives the wave and its power.
+     - tests/test_model.py (units and compiled model).
+   * - H7
+     - Two review rows gave mu figures of the earlier output match.
+     - minor
+     - Both rows give the figures of the current circuit.
+     - sparam bench at every corner.
 

@@ -145,9 +145,18 @@ current (ib_finger_min_ua)                  at 135 deg     at 135 deg
 ============================== ============ ============== ==============
 
 Peak Vcb stays 0.340 V under the 3.0 V limit and 1.140 V under BVcbo at its
-worst (fast_cold, 45 degrees), so the second-harmonic termination at the
-collector is not needed. Peak Vce reaches 2.5 times BVceo, which the design
-accepts because the base is held at low impedance.
+worst of the eight phases (fast_cold, 45 degrees), so the second-harmonic
+termination at the collector is not needed. Peak Vce reaches 2.5 times
+BVceo, which the design accepts because the base is held at low impedance.
+
+The eight phases do not find the worst phase. Edited copies of the bench at
+fast_cold with other phases read 2.591467 V at 25 degrees and 2.681 V at
+40 degrees, the highest seen, which still leaves 0.32 V to the limit. At
+35 degrees no run finished with any of the four settings, and the bench
+stops there. A finer grid that runs at every phase is listed in
+signoff/pending. The same copies driven at -11.1 dBm, 3 dB above the input
+P1dB of fast_hot rather than of fast_cold, reached 3.075 V at 45 degrees
+and held 3.044 V until the run stopped at 120 ns, over the limit, so the datasheet rates the input at -14.1 dBm for every corner.
 
 7 Accuracy
 ==========

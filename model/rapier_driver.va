@@ -10,8 +10,9 @@ module rapier_driver(in_i, in_q, out_i, out_q);
     // ------------------------------------------------------------------------------
     // Parameters
     // ------------------------------------------------------------------------------
-    // Envelopes are peak voltages: the source EMF at the input, the voltage
-    // across the 50 ohm load at the output.
+    // Envelopes are peak voltages of 50 ohm waves, half the source EMF at the
+    // input: |x|^2 / 100 W is the available input power and |y|^2 / 100 W
+    // the output power into the load.
     parameter real gain      = 10.0  from (0:inf);    // small-signal voltage gain
     parameter real a_sat     = 1.0   from (0:inf);    // output saturation amplitude, V
     parameter real p         = 2.0   from (0:inf);    // Rapp smoothness
