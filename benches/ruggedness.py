@@ -6,18 +6,16 @@ import sys
 
 import numpy as np
 
-from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, note, run_dir
-from rapier.compression import p1db, stepped_sweep
+from rapier.bench import CARRIER_HZ, figure, note, run_dir
+from rapier.compression import p1db
 from rapier.phasor import dbm_from_peak, fundamental
 from rapier.ruggedness import (angle_error_deg, finger_current_ua, line_degrees,
                                reflection, settled, window_figures, worst)
 from rapier.spice import SimulationError, harness, run
+from rapier.sweep import power_sweep
 
 FIRST_DBM        = -40.0
-STEP_DB          = 1.0
 STEPS            = 36
-STEP_TIME        = 8e-9
-LEAD             = 2e-9
 REFERENCE_POINTS = 3
 HEADROOM_DB      = 20.0
 
@@ -61,29 +59,6 @@ SENSE = f"""
 vsense  sense 0     {SENSE_V}
 xrsense sense 0     0 rsil w=1u l=6.5u
 """
-
-
-# ------------------------------------------------------------------------------
-# Input P1dB into 50 ohm
-# ------------------------------------------------------------------------------
-
-def sweep(folder):
-    stop = LEAD + STEPS * STEP_TIME
-    body = FIXTURE.format(harness=harness(), method="trap") + f"""
-rload   rfout 0     50
-brf     src   0     v = 2*sqrt(2*50*pow(10, ({FIRST_DBM} + {STEP_DB}*max(0, floor((time - {LEAD})/{STEP_TIME})) - 30)/10)) * sin(2*pi*{CARRIER_HZ}*time)
-.control
-save v(src) v(rfout)
-tran 10p {stop} 0 10p
-write sweep.raw v(src) v(rfout)
-.endc
-"""
-    plot = run(folder, "sweep", body)
-    starts = LEAD + STEP_TIME * np.arange(STEPS)
-    levels = stepped_sweep(plot.vector("time").real, plot.vector("v(src)").real,
-                           plot.vector("v(rfout)").real, CARRIER_HZ, starts, STEP_TIME)
-    pin = levels["pin_dbm"] - AVAILABLE_OFFSET_DB
-    return p1db(pin, levels["pout_dbm"], REFERENCE_POINTS), pin
 
 
 # ------------------------------------------------------------------------------
@@ -177,7 +152,10 @@ def main():
     folder = run_dir()
     check_lines(folder)
 
-    point, pin = sweep(folder)
+    # Input P1dB into 50 ohm
+    levels = power_sweep(folder, first_dbm=FIRST_DBM, steps=STEPS)
+    pin = levels["pin_dbm"]
+    point = p1db(pin, levels["pout_dbm"], REFERENCE_POINTS)
     if point["pin_dbm"] - pin[REFERENCE_POINTS - 1] < HEADROOM_DB:
         raise SystemExit(f"reference levels end {point['pin_dbm'] - pin[REFERENCE_POINTS - 1]:.2f} dB "
                          f"below the input P1dB, less than {HEADROOM_DB} dB")
