@@ -17,8 +17,9 @@ vsense  sense 0     0.1
 xrsense sense 0     0 rsil w=1u l=6.5u
 
 .control
-save v(sup) v(vcc) v(xdut.ref2) v(xdut.ref3) v(iref) v(xdut.xbias.head) v(xdut.xbias.head0) i(vsup)
-+ i(viref) @n.xdut.xbias.xmp0.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]
+save v(sup) v(vcc) v(xdut.ref2) v(xdut.ref3) v(iref) v(xdut.xbias.head) v(xdut.xbias.gate) i(vsup)
++ i(viref) @n.xdut.xbias.xmna.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]
++ @n.xdut.xbias.xcgate.nsg13_lv_pmos[ige] @n.xdut.xbias.xcref2.nsg13_lv_nmos[ige] @n.xdut.xbias.xcref3.nsg13_lv_nmos[ige]
 + v(xdut.b3) v(xdut.c3) i(vsense) i(l.xdut.xnet.xchoke3.lwind) @r.xdut.xnet.xchoke3.rloss[i]
 tran 10n 2u
 
@@ -73,11 +74,15 @@ let ref3_v = v(xdut.ref3)[last]
 let ref2_v = v(xdut.ref2)[last]
 let pmos3_vsd_v = v(xdut.xbias.head)[last] - v(xdut.ref3)[last]
 let pmos2_vsd_v = v(xdut.xbias.head)[last] - v(xdut.ref2)[last]
-let mirror_vsg_v = v(xdut.xbias.head0)[last] - v(iref)[last]
+let mirror_vsg_v = v(xdut.xbias.head)[last] - v(xdut.xbias.gate)[last]
 let header_drop_mv = 1e3 * (v(vcc)[last] - v(xdut.xbias.head)[last])
 let iref_pin_v = v(iref)[last]
-let iref_pin_ua = 1e6 * i(viref)[last]
-let iref_device_ua = 1e6 * @n.xdut.xbias.xmp0.nsg13_lv_pmos[ids][last]
+let iref_headroom_v = v(sup)[last] - v(iref)[last]
+let gate_cap_ua = 1e6 * abs(@n.xdut.xbias.xcgate.nsg13_lv_pmos[ige][last])
+let ref2_cap_ua = 1e6 * @n.xdut.xbias.xcref2.nsg13_lv_nmos[ige][last]
+let ref3_cap_ua = 1e6 * @n.xdut.xbias.xcref3.nsg13_lv_nmos[ige][last]
+let iref_pin_ua = -1e6 * i(viref)[last]
+let iref_device_ua = 1e6 * @n.xdut.xbias.xmna.nsg13_lv_nmos[ids][last]
 
 print power_mw
 print ratio_error_pct
@@ -96,6 +101,10 @@ print pmos2_vsd_v
 print mirror_vsg_v
 print header_drop_mv
 print iref_pin_v
+print iref_headroom_v
+print gate_cap_ua
+print ref2_cap_ua
+print ref3_cap_ua
 print iref_pin_ua
 print iref_device_ua
 .endc

@@ -5,14 +5,14 @@
 * (node pdsrc) and RF ports on rfin and rfout.
 
 .include circuits/rapier_driver.sp
-.param ciref=2p
+.param ciref=10p
 
 * ------------------------------------------------------------------------------
 * Package and host pins
 * ------------------------------------------------------------------------------
 rpkg    sup   vcc   0.5
 viref   iref  host  0                      ; IREF pin current
-iref    host  0     200u
+iref    0     host  200u
 rhost   host  0     1meg
 chost   host  0     {ciref}                ; largest host capacitance the pin allows
 rpd     pdsrc pd    1k

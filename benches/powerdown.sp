@@ -1,4 +1,4 @@
-* powerdown    steady supply current in power-down, IREF pin current removed
+* powerdown    steady supply current in power-down
 * ------------------------------------------------------------------------------
 * powerdown.sp    supply current in power-down
 * ------------------------------------------------------------------------------
@@ -9,6 +9,8 @@ vsup    sup   0     {vdd}
 vpd     pdsrc 0     {vdd}
 rsrc    rfin  0     50
 rload   rfout 0     50
+
+* The host sources IREF into the pin, so none of it is drawn from vsup.
 
 * PD is high from the start, so the run begins at the DC power-down point.
 * Entered from the powered state instead, the header node falls through
@@ -29,8 +31,8 @@ meas tran head_early find v(xdut.xbias.head) at=80u
 let last = length(time) - 1
 let supply = -i(vsup)[last]
 let pin = i(viref)[last]
-let idd_ua = 1e6 * (supply - pin)
-let iref_pin_ua = 1e6 * pin
+let idd_ua = 1e6 * supply
+let iref_pin_ua = -1e6 * pin
 let head_v = v(xdut.xbias.head)[last]
 let head_drift_mv = 1e3 * (head_v - head_early)
 
