@@ -9,6 +9,7 @@ import numpy as np
 
 from rapier.bench import figure, note, run_dir
 from rapier.envelope import settle_time
+from rapier.raw import RawFileError
 from rapier.spice import harness, run
 
 # The loop is broken at the gate of the reference device xmp0, a gate, so a
@@ -104,7 +105,7 @@ def vector(plot, name):
     for candidate in (name, f"i({name})", f"v({name})"):
         try:
             return plot.vector(candidate).real
-        except Exception:
+        except RawFileError:
             continue
     raise SystemExit(f"the raw file has no vector {name}")
 
