@@ -4,7 +4,6 @@
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 import skrf
@@ -12,6 +11,7 @@ import skrf
 from rapier.bench import CARRIER_HZ, figure, load_all, note, run_dir
 from rapier.sparam import (mu_band_min, mu_min, mu_prime_min, network_from_raw,
                            s_db_at, write_touchstone)
+from rapier.spice import core_view
 
 FIRST_HZ = 1e6
 LAST_HZ  = 30e9
@@ -40,16 +40,6 @@ def kit_sections():
     return sections
 
 
-def core_view():
-    """'extracted layout' or 'schematic', from the cell headings of the bench netlist."""
-    for line in Path(environment("SIGNOFF_NETLIST")).read_text().splitlines():
-        if line == f"* {CORE}":
-            return "schematic"
-        if line.startswith(f"* {CORE}, extracted"):
-            return "extracted layout"
-    raise SystemExit(f"the bench netlist does not say how {CORE} was netlisted")
-
-
 def touchstone_comments(network):
     corner = environment("SIGNOFF_CORNER")
     return [
@@ -58,7 +48,8 @@ def touchstone_comments(network):
         f"Corner {corner}: process {environment('SIGNOFF_PROCESS')}, "
         f"supply {environment('SIGNOFF_VDD')} V, {environment('SIGNOFF_TEMP')} C",
         f"Kit sections: {', '.join(kit_sections())}",
-        f"Core ({CORE}) from its {core_view()}, other blocks from their schematics",
+        f"Core ({CORE}) from its {core_view(environment('SIGNOFF_NETLIST'), CORE)}, "
+        "other blocks from their schematics",
         "Supply to VCC through 0.5 ohm of package, IREF sinking 200 uA, PD low",
         f"{len(network.f)} points from {network.f[0] / 1e6:.7g} MHz to {network.f[-1] / 1e9:.7g} GHz",
         "Made by the sparam bench (benches/sparam.sp, post script benches/sparam.py)",

@@ -20,6 +20,16 @@ def project_root():
     return Path(__file__).resolve().parent.parent
 
 
+def core_view(netlist, core="output_stage"):
+    """'extracted layout' or 'schematic', from the cell headings of a bench netlist."""
+    for line in Path(netlist).read_text().splitlines():
+        if line == f"* {core}":
+            return "schematic"
+        if line.startswith(f"* {core}, extracted"):
+            return "extracted layout"
+    raise ValueError(f"{netlist} does not say how {core} was netlisted")
+
+
 def harness():
     """Include of the bench harness, with the signoff header's parameters after it.
 

@@ -5,7 +5,7 @@
 import pytest
 
 from rapier.raw import read_plot
-from rapier.spice import SimulationError, harness, run_deck
+from rapier.spice import SimulationError, core_view, harness, run_deck
 
 DIVIDER = """* divider
 v1   in   0    dc 1
@@ -68,3 +68,25 @@ def test_error_in_log_fails(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(SimulationError, match="missing"):
         run_deck(tmp_path, "absent.cir", ["absent.raw"])
+
+
+# ------------------------------------------------------------------------------
+# Netlist headings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("heading, view", [
+    ("* output_stage, extracted by Magic", "extracted layout"),
+    ("* output_stage", "schematic"),
+])
+def test_core_view_from_heading(tmp_path, heading, view):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* The cells of bench bias\n{heading}\n.subckt output_stage c3 b3\n"
+                       ".ends\n* bias\n.subckt bias ref\n.ends\n")
+    assert core_view(netlist) == view
+
+
+def test_netlist_without_core_heading_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench bias\n* output_stage_copy\n* bias\n")
+    with pytest.raises(ValueError, match="output_stage"):
+        core_view(netlist)
