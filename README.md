@@ -113,7 +113,7 @@ collector reaches 2.122 V at tt and 2.343 V at fast_cold, and the
 collector-base voltage 1.322 V and 1.506 V. At 3 dB above P1dB, the peaks of
 an OFDM record 6 dB below P1dB, Vcb reaches 1.823 V at fast_hot. Over the
 whole sweep, which ends 10 to 15 dB above the input P1dB, Vcb reaches
-2.589 V at fast_cold. Under a 3:1 load at eight phases, 3 dB above P1dB, Vcb reaches 2.660 V and Vce 3.487 V at fast_cold and 45 degrees (`make ruggedness`, doc/ruggedness.rst), so no second-harmonic termination is needed, though edited copies read 2.681 V at 40 degrees between the eight phases. The driver's own 1 dB compression
+2.589 V at fast_cold. Under a 3:1 load at the eight phases of the ruggedness run, 0 to 315 degrees in 45 degree steps at fast_cold and fast_hot, 3 dB above P1dB, Vcb reaches 2.660 V and Vce 3.487 V at fast_cold and 45 degrees (`make ruggedness`), and the 3:1 rating holds for those phases alone, because edited copies read 2.681 V at 40 degrees and no run finishes at 35 degrees (open row ruggedness_phase_grid in signoff/pending). The driver's own 1 dB compression
 lies 7.790 dB above its level at chain P1dB at tt and 6.837 dB at
 slow_cold.
 
