@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -14,12 +15,11 @@ from pathlib import Path
 import numpy as np
 
 from rapier.corners import worst, worst_margin
+from rapier.spice import core_view
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 GENERATOR = "make datasheet (python3 -m rapier.datasheet)"
 
-# Where each bench's figures come from
-MODEL_BENCHES = {"model"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -136,6 +136,94 @@ def corner_figures(spec, bench, names, corners=CORNERS, suffix=""):
     return table
 
 
+def read_statuses(path):
+    """{row: status} in signoff's own words, from the spec check of its report.json.
+
+    A binding row is an item of the check. A stretch row gates nothing, so
+    signoff gives its status only in a note of the form 'stretch row NAME,
+    STATUS: ...'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    statuses = {}
+    try:
+        check = json.loads(path.read_text())["checks"]["spec"]
+        for item in check["items"]:
+            statuses[item["name"]] = item["status"] + (" (open)" if "pending" in item else "")
+        for note in check["notes"]:
+            if note.startswith("stretch row ") and ": " in note:
+                name, _, status = note[len("stretch row "):].split(": ", 1)[0].partition(", ")
+                if status:
+                    statuses[name] = f"{status} (stretch)"
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise DatasheetError(f"{path} holds no readable spec check ({error!r})") from None
+    return statuses
+
+
+def row_status(row, statuses):
+    if row.name not in statuses:
+        raise DatasheetError(f"signoff's report gives no status for row {row.name}")
+    return statuses[row.name]
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+# A row's source is the core view that every run of it read. Figures that the
+# model bench prints are the model's own, its error against the core, or the
+# core's own, and a figure not listed here fails.
+
+CORE_SOURCE = {"extracted layout": "extracted core", "schematic": "schematic core"}
+
+MODEL_FIGURES = {
+    "p1db_model_dbm":        "model, fitted to the {core}",
+    "evm_pct":               "model, fitted to the {core}",
+    "mask_margin_db":        "model, fitted to the {core}",
+    "pout_avg_dbm":          "model, fitted to the {core}",
+    "p1db_error_db":         "model against the {core}",
+    "fit_gain_error_db":     "model against the {core}",
+    "fit_phase_error_deg":   "model against the {core}",
+    "sweep_gain_error_db":   "model against the {core}",
+    "sweep_phase_error_deg": "model against the {core}",
+    "p1db_transistor_dbm":   "{core}",
+}
+
+
+def run_folder(spec, bench, where):
+    """Run folder of one point, named as signoff names it."""
+    return Path(spec) / bench / re.sub(r"[^\w.+-]", "_", where)
+
+
+def row_view(row, spec, values):
+    """Core view of every run of a row, which must be one."""
+    found = values.get(row.name)
+    if not found:
+        raise DatasheetError(f"row {row.name} has no values")
+    views = {}
+    for where in found:
+        netlist = run_folder(spec, row.bench, where) / "cells.spice"
+        if not netlist.is_file():
+            raise DatasheetError(f"row {row.name} has no netlist at {where}: missing {netlist}")
+        try:
+            views.setdefault(core_view(netlist), []).append(where)
+        except ValueError as error:
+            raise DatasheetError(str(error)) from None
+    if len(views) != 1:
+        raise DatasheetError(f"row {row.name} ran on more than one core view: {views}")
+    return next(iter(views))
+
+
+def source(row, view):
+    core = CORE_SOURCE[view]
+    if row.bench != "model":
+        return core
+    name = row.figure.split(".", 1)[1]
+    if name not in MODEL_FIGURES:
+        raise DatasheetError(f"row {row.name} takes {row.figure}, which has no known source")
+    return MODEL_FIGURES[name].format(core=core)
+
+
 # ------------------------------------------------------------------------------
 # Worst cases
 # ------------------------------------------------------------------------------
@@ -146,7 +234,6 @@ class Summary:
     typical:  float
     worst:    float
     where:    str
-    met:      bool
 
 
 def summarise(row, values):
@@ -166,18 +253,10 @@ def summarise(row, values):
         # A row with no limit reports a peak, so its worst is its largest value
         where, _ = worst(found, "max")
     value = found[where]
-    met = ((row.minimum is None or value >= row.minimum)
-           and (row.maximum is None or value <= row.maximum))
     # A row held at one condition, such as 85 C, has its typical value there
     held = [where for where in found if where.startswith("tt ") and "sample" not in where]
     typical = found.get("tt", found[held[0]] if len(held) == 1 else math.nan)
-    return Summary(row=row, typical=typical, worst=value, where=where, met=met)
-
-
-def source(row):
-    if row.bench in MODEL_BENCHES:
-        return "model, fitted to the extracted core"
-    return "extracted core"
+    return Summary(row=row, typical=typical, worst=value, where=where)
 
 
 # ------------------------------------------------------------------------------
@@ -206,19 +285,14 @@ def list_table(title, header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
-def characteristics_table(rows, values):
+def characteristics_table(rows, values, statuses, spec):
     lines = []
     for row in rows:
         summary = summarise(row, values)
-        status = "met" if summary.met else "not met"
-        if row.minimum is None and row.maximum is None:
-            status = "reported"
-        if row.stretch:
-            status += " (stretch)"
         limits = (row.minimum, row.maximum)
         lines.append([row.about, row.limit, number(summary.typical, limits=limits),
-                      number(summary.worst, limits=limits),
-                      summary.where, row.unit, source(row), status])
+                      number(summary.worst, limits=limits), summary.where, row.unit,
+                      source(row, row_view(row, spec, values)), row_status(row, statuses)])
     return list_table("Electrical characteristics",
                       ["Parameter", "Limit", "tt", "Worst", "Worst at", "Unit", "Source", "Status"],
                       lines, [30, 8, 10, 10, 12, 5, 15, 10])
@@ -229,6 +303,18 @@ def corner_table(title, spec, bench, columns, corners=CORNERS, suffix=""):
     table = corner_figures(spec, bench, list(columns), corners, suffix)
     lines = [[corner] + [number(table[corner][name]) for name in columns] for corner in corners]
     return list_table(title, ["Corner"] + list(columns.values()), lines)
+
+
+def write_block(folder, name, block):
+    banner = [
+        ".. " + "-" * 78,
+        f".. {name}.rst    generated table of the datasheet",
+        ".. " + "-" * 78,
+        f".. Generated by {GENERATOR} from the sign-off run's report.json,",
+        ".. values.csv and run folders. Worst cases are picked by rapier.corners.",
+        "",
+    ]
+    (Path(folder) / f"{name}.rst").write_text("\n".join(banner) + "\n" + block)
 
 
 # ------------------------------------------------------------------------------
@@ -377,18 +463,20 @@ def main(argv=None):
     parser.add_argument("configs", nargs="+", help="sign-off configurations with the rows")
     arguments = parser.parse_args(argv)
 
-    spec = Path(arguments.run) / "spec"
+    run = Path(arguments.run)
+    spec = run / "spec"
     doc = Path(arguments.doc)
     pictures = doc / "datasheet"
     pictures.mkdir(parents=True, exist_ok=True)
 
     rows = read_rows(*arguments.configs)
     values = read_values(spec / "values.csv")
+    statuses = read_statuses(run / "report.json")
     worst_ripple, _ = worst(values["ripple_am"], "max")
     worst_wakeup, _ = worst(values["wakeup"], "max")
 
     blocks = {
-        "characteristics": characteristics_table(rows, values),
+        "characteristics": characteristics_table(rows, values, statuses, spec),
         "supply": corner_table("Supply and bias", spec, "bias",
                                {"power_mw": "Power (mW)", "iref_pin_v": "IREF pin (V)",
                                 "ratio_error_pct": "Mirror error (%)"}),
@@ -422,15 +510,7 @@ def main(argv=None):
                              {"pd_cin_on_pf": "PD low (pF)", "pd_cin_off_pf": "PD high (pF)"}),
     }
     for name, block in blocks.items():
-        banner = [
-            ".. " + "-" * 78,
-            f".. {name}.rst    generated table of the datasheet",
-            ".. " + "-" * 78,
-            f".. Generated by {GENERATOR} from the sign-off run's values.csv and",
-            ".. run folders. Worst cases are picked by rapier.corners.",
-            "",
-        ]
-        (pictures / f"{name}.rst").write_text("\n".join(banner) + "\n" + block)
+        write_block(pictures, name, block)
 
     plot_compression(spec, pictures / "compression.png")
     plot_sparameters(arguments.touchstone, pictures / "sparameters.png")

@@ -2,12 +2,13 @@
 # test_datasheet.py    tests for the datasheet tables
 # ------------------------------------------------------------------------------
 
+import json
 import math
 
 import pytest
 
-from rapier.datasheet import (DatasheetError, Row, number, read_figures, read_rows,
-                              read_values, source, summarise)
+from rapier.datasheet import (DatasheetError, Row, characteristics_table, number, read_figures,
+                              read_rows, read_statuses, read_values, row_view, source, summarise)
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -61,7 +62,6 @@ def test_worst_of_a_minimum_row_in_both_orders(order):
     found = dict(list({"tt": 24.3, "slow_hot": 20.4, "fast_cold": 27.1}.items())[::order])
     summary = summarise(GAIN, {"gain": found})
     assert (summary.where, summary.worst, summary.typical) == ("slow_hot", 20.4, 24.3)
-    assert summary.met
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -69,7 +69,6 @@ def test_worst_of_a_maximum_row_in_both_orders(order):
     found = dict(list({"tt": 0.08, "slow_cold": 0.21, "fast_hot": 0.05}.items())[::order])
     summary = summarise(RIPPLE, {"ripple": found})
     assert (summary.where, summary.worst) == ("slow_cold", 0.21)
-    assert not summary.met
 
 
 def test_row_without_tt_has_no_typical_value():
@@ -99,9 +98,84 @@ def test_row_without_values_fails():
         summarise(GAIN, {"ripple": {"tt": 0.1}})
 
 
-def test_model_rows_name_the_model():
-    assert source(EVM).startswith("model")
-    assert source(GAIN) == "extracted core"
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+EXTRACTED = "* The cells of bench {bench}\n* output_stage, extracted by Magic\n* bias\n"
+SCHEMATIC = "* The cells of bench {bench}\n* output_stage\n* bias\n"
+
+
+def runs(spec, bench, headings):
+    for where, heading in headings.items():
+        folder = spec / bench / where.replace(" ", "_").replace("=", "_")
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(heading.format(bench=bench))
+
+
+def test_source_follows_the_netlist_heading(tmp_path):
+    runs(tmp_path, "sparam", {"tt": EXTRACTED, "slow_hot": EXTRACTED})
+    runs(tmp_path, "model", {"tt": SCHEMATIC, "fast_cold vdd=1.08": SCHEMATIC})
+    values = {"gain": {"tt": 24.3, "slow_hot": 20.4}, "evm": {"tt": 3.1, "fast_cold vdd=1.08": 3.2}}
+    assert source(GAIN, row_view(GAIN, tmp_path, values)) == "extracted core"
+    assert source(EVM, row_view(EVM, tmp_path, values)) == "model, fitted to the schematic core"
+
+
+def test_unknown_model_figure_has_no_source():
+    with pytest.raises(DatasheetError):
+        source(Row(name="top", figure="model.fit_top_dbm", unit="dBm", about="top"),
+               "extracted layout")
+
+
+@pytest.mark.parametrize("headings", [
+    {"tt": EXTRACTED, "slow_hot": SCHEMATIC},
+    {"tt": EXTRACTED, "slow_hot": "* The cells of bench sparam\n* bias\n"},
+    {"tt": EXTRACTED},
+])
+def test_row_without_one_core_view_fails(tmp_path, headings):
+    runs(tmp_path, "sparam", headings)
+    with pytest.raises(DatasheetError):
+        row_view(GAIN, tmp_path, {"gain": {"tt": 24.3, "slow_hot": 20.4}})
+
+
+# ------------------------------------------------------------------------------
+# Status from signoff's report
+# ------------------------------------------------------------------------------
+
+def report(path, items, notes=()):
+    path.write_text(json.dumps({"checks": {
+        "spec": {"status": "pass", "items": items, "notes": list(notes)}}}))
+    return path
+
+
+def test_status_is_copied_from_the_report(tmp_path):
+    path = report(tmp_path / "report.json",
+                  [{"name": "gain", "status": "pass", "text": "20.4 dB"},
+                   {"name": "ripple", "status": "fail", "text": "0.21 dB", "pending": "why"}],
+                  ["stretch row evm, met: 3.1 % (at most 4.4) at tt", "mismatch was not simulated"])
+    assert read_statuses(path) == {"gain": "pass", "ripple": "fail (open)", "evm": "met (stretch)"}
+
+
+def test_row_missing_from_the_report_fails(tmp_path):
+    runs(tmp_path, "sparam", {"tt": EXTRACTED})
+    statuses = read_statuses(report(tmp_path / "report.json",
+                                    [{"name": "stability", "status": "pass", "text": ""}]))
+    with pytest.raises(DatasheetError, match="gain"):
+        characteristics_table([GAIN], {"gain": {"tt": 24.3}}, statuses, tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "{",
+    '{"checks": {}}',
+    '{"checks": {"spec": {"items": [{"status": "pass"}], "notes": []}}}',
+])
+def test_unreadable_report_fails(tmp_path, text):
+    (tmp_path / "report.json").write_text(text)
+    with pytest.raises(DatasheetError):
+        read_statuses(tmp_path / "report.json")
+    with pytest.raises(DatasheetError):
+        read_statuses(tmp_path / "absent.json")
 
 
 # ------------------------------------------------------------------------------
