@@ -7,6 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/rapier.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+# signoff uses every core that the process may run on unless -j limits it.
+SIGNOFF_JOBS ?=
+SIGNOFF_J    := $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
 BENCH   ?= function
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
@@ -16,7 +19,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv views model sizing tables layout touchstone datasheet lvs-klayout picture bench test pytest signoff mismatch crossings ruggedness clean
+.PHONY: all venv views model sizing tables layout touchstone datasheet lvs-klayout picture bench test pytest signoff mismatch crossings ruggedness ripple-slow clean
 
 all: views bench
 
@@ -132,6 +135,15 @@ crossings: venv
 	    grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
 
+# The ripple bench with a 1 MHz square ripple, outside CI, at slow_cold and at
+# fast_cold on the 1.08 V supply (slow_cold runs at 1.08 V already).
+ripple-slow: venv layout
+	mkdir -p build/ripple-slow
+	signoff sim $(CONFIG) ripple --corner slow_cold,fast_cold --samples 0 -j 2 \
+		--at vdd=1.08 --at ripple_period=1e-6 --out build/ripple-slow/signoff \
+		> build/ripple-slow/ripple-slow.log 2>&1; \
+	    status=$$?; cat build/ripple-slow/ripple-slow.log; exit $$status
+
 # 3:1 VSWR at eight phases, 3 dB above P1dB, outside CI. Each corner's
 # command.log under build/ruggedness/signoff keeps the figures that
 # doc/ruggedness.rst records at seven digits, which the summary log rounds.
@@ -153,7 +165,7 @@ pytest: venv
 
 signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run $(SIGNOFF_J) $$config || status=1; \
 	done; exit $$status
 
 clean:

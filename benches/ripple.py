@@ -2,6 +2,10 @@
 # ripple.py    output AM under supply ripple, 6 dB below P1dB
 # ------------------------------------------------------------------------------
 
+import os
+import re
+from pathlib import Path
+
 import numpy as np
 
 from rapier.bench import CARRIER_HZ, figure, run_dir
@@ -19,18 +23,33 @@ SETTLE        = 20e-9
 PERIODS       = 2
 
 
-def rippled(folder, name, pin_dbm):
-    stop = SETTLE + PERIODS * RIPPLE_PERIOD
+def ripple_period():
+    """The ripple period, 50 ns unless the run sets ripple_period (seconds) with --at."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise SystemExit("SIGNOFF_HEADER is not set")
+    periods = re.findall(r"^\.param\s+ripple_period\s*=\s*(\S+)\s*$",
+                         Path(header).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if not periods:
+        return RIPPLE_PERIOD
+    try:
+        return float(periods[-1])
+    except ValueError:
+        raise SystemExit(f"ripple_period {periods[-1]} is not a number of seconds") from None
+
+
+def rippled(folder, name, pin_dbm, period):
+    stop = SETTLE + PERIODS * period
     low = f"{{vdd - {RIPPLE_PP / 2}}}"
     high = f"{{vdd + {RIPPLE_PP / 2}}}"
-    width = RIPPLE_PERIOD / 2 - RIPPLE_EDGE
+    width = period / 2 - RIPPLE_EDGE
     if pin_dbm is None:
         source = "vrf     src   0     0"
     else:
         emf = 2 * np.sqrt(2 * 50 * 10 ** ((pin_dbm - 30) / 10))
         source = f"vrf     src   0     sin(0 {emf:.6e} {CARRIER_HZ})"
     body = FIXTURE.format(harness=harness()) + f"""
-vsup    sup   0     pulse({low} {high} 0 {RIPPLE_EDGE} {RIPPLE_EDGE} {width} {RIPPLE_PERIOD})
+vsup    sup   0     pulse({low} {high} 0 {RIPPLE_EDGE} {RIPPLE_EDGE} {width} {period})
 {source}
 .control
 save v(rfout)
@@ -50,16 +69,18 @@ def main():
     target = point["pout_dbm"] - BACKOFF_DB
     drive = level_below(pin, pout, target)
 
-    t, v = rippled(folder, "ripple", drive)
-    t_base, v_base = rippled(folder, "baseline", None)
+    period = ripple_period()
+    t, v = rippled(folder, "ripple", drive, period)
+    t_base, v_base = rippled(folder, "baseline", None, period)
     start = SETTLE
-    stop = SETTLE + PERIODS * RIPPLE_PERIOD
+    stop = SETTLE + PERIODS * period
     am = ripple_am_pp_db(t, v, CARRIER_HZ, start, stop, t_base, v_base)
 
     figure("am_pp_db", am)
     figure("p1db_dbm", point["pout_dbm"])
     figure("pin_dbm", drive)
     figure("pout_target_dbm", target)
+    figure("ripple_period_ns", period * 1e9)
 
 
 if __name__ == "__main__":

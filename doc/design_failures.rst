@@ -328,3 +328,72 @@ fast_hot. Under the 3:1 load of the ruggedness run the worst peak Vcb rises
 from 2.511 V (fast_hot, 90 degrees) to 2.660 V (fast_cold, 45 degrees),
 still under the 3.0 V limit.
 
+
+24 Short reference sink
+=======================
+
+The first held mirror copied IREF into the gate line with an NMOS sink of
+L = 1 um. At tt it sank 980 uA against the 809 uA of its ratio, because its
+drain sits on the gate line (0.74 V) while its diode sits at 0.32 V, and at
+slow_cold it moved 0.57 % for 30 mV of supply (own decks of the bias bench at
+vdd +/- 15 mV, schematic). The sink and its diode now have L = 8 um, and the
+worst supply sensitivity of the whole IP is 0.028 dB (fast_cold at 1.08 V).
+
+25 Operating point of a cascoded sink
+=====================================
+
+A cascode on the reference sink, with its gate on the held node or on an npn
+diode fed from the gate line, brought the supply sensitivity to 0.001 to
+0.011 dB. In both forms the operating point failed at tt, slow_hot and
+fast_hot, through gmin and source stepping, with itl1 up to 5000, gmin of
+1e-10 and noopiter. An ideal 1 Mohm resistor from the cascode node to ground
+cured tt in an edited copy, but the kit's rhigh of the same value did not.
+The sink has no cascode, and its long channel holds the sensitivity row with
+margin.
+
+26 Switched reference copy at wake-up
+=====================================
+
+With a host that sinks IREF, the pin was a PMOS diode, and a switched PMOS
+copy of it, behind a 50 kohm and 4 pF filter, fed the NMOS sink. Two faults
+showed in the wake-up bench at all five corners, where the final gain lay
+1.3 to 1.5 dB above the reference. The copy's channel charge changed when its
+drain switch closed, and it kicked the filter node so that the sink ran 54 %
+high and recovered over microseconds. The switch that held the gate line to
+the pin in power-down also set it 100 mV too low, because the pin diode
+(L = 4 um) needs a larger V_SG than the reference device. The host now
+sources IREF into an NMOS diode, which stays on in power-down, so nothing in
+the reference path is switched. The gate line is lifted to VCC in power-down,
+and a start-up device pulls it down on wake-up until the held node rises.
+
+27 Ripple through the mirror outputs at slow_cold
+=================================================
+
+In the ripple trough at slow_cold the mirror outputs keep 0.125 V of Vsd and
+0.152 V on the high half, where gds/Id is about 1 /V, so each 27 mV step at
+the die moves the ref3 output by 2.8 % (own transient of the bias bench with
+the 20 MHz square ripple and no carrier, schematic). The loop crosses over
+near 6 MHz and corrects only part of it within a half period. The ripple row
+reads about 0.135 dB at slow_cold against 0.115 dB with the MIM banks and
+2 pF on IREF. With ideal current sources in place of the mirror outputs it
+reads 0.058 dB, so the bias sets the rest. Three further attempts, each run
+by the ripple bench at slow_cold (schematic core, 10 pF on IREF), left the
+figure between 0.134 and 0.176 dB:
+
+- gate bypass doubled or tripled, ref bypasses 1.25 or 1.5 times larger,
+  0.134 to 0.142 dB;
+- mirror outputs at L = 1 um with twice the width, 0.135 dB;
+- a faster loop (gate bypass a quarter or none, or the reference sink and
+  push doubled), 0.135 to 0.176 dB.
+
+The smallest bypasses were kept. The row holds with about 0.065 dB of margin,
+and the margin that the MIM banks gave at slow_cold is listed as open in
+signoff/pending (ripple_margin).
+
+28 Operating point with switched nodes
+======================================
+
+The nodes between a switch and a device that is off (the start-up path and
+the sink's footer) have no DC path in some stepping states, and the
+operating point failed at tt, slow_hot and fast_hot. The sign-off
+configurations set rshunt=1e14, which gives every node 1e-14 S to ground.

@@ -516,3 +516,122 @@ architecture.
      - Both rows give the figures of the current circuit.
      - sparam bench at every corner.
 
+
+9 Review of the specification as built, and of the stiff-bias plan
+==================================================================
+
+The circuit that met the specification with the MIM banks was read as a
+designer, an integrator and an auditor would read it, and one fresh reader
+then checked the changed plan. The table below lists their findings that
+concern the bias, the datasheet and the ruggedness rating. The model's
+small-signal gain and back-off fit (S6) and the datasheet entries for
+placement (S9) are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At slow_cold on the 1.08 V supply, 30 mV more supply raised the
+       stage-3 current 1.79 %, 1.60 % of it through the output conductance
+       of the mirror outputs at 0.149 V of Vsd. The mirror also ran 10 %
+       below its ratio there.
+     - serious
+     - The mirror is held: its reference device drains into a copy of the
+       replicas, so its Vsd follows the outputs', and a loop sets its
+       current. The ref3 replica runs within @REPLICA_ERR@ of its ratio at
+       every corner.
+     - supply bench (stage3_step_pct, mirror3_step_pct, mirror2_step_pct)
+       and rows supply_sensitivity and supply_sensitivity_low_supply; bias
+       bench (replica currents).
+   * - S2
+     - The bypasses made the 1 to 3 MHz supply transfer about 1.3 times
+       the DC one, and only 20 MHz was tested.
+     - serious
+     - The loop crosses over at @CROSSOVER@ and holds the current from DC.
+       The ripple bench now takes its ripple period from the run.
+     - `make ripple-slow` (1 MHz square ripple at slow_cold and at
+       fast_cold on 1.08 V), recorded in README section 4.
+   * - S3
+     - With 10 pF on IREF the ripple row read 0.198 dB at fast_cold on the
+       1.08 V supply.
+     - serious
+     - The host sources IREF into an NMOS diode to ground, so the host
+       capacitance needs no charge on a rail step. Every bench carries
+       10 pF. The ripple row reads @RIPPLE_FC@ dB there.
+     - ripple bench, rows ripple_am and ripple_am_low_supply.
+   * - S4
+     - The gate line needs a low impedance at the ripple edges, not only
+       against the pin.
+     - serious
+     - A PMOS bypass of about 360 pF holds the gate line to VCC, and the
+       loop holds it below its crossover.
+     - ripple and loop benches at every corner.
+   * - S5
+     - Thin-oxide MOS capacitors leak, and an NMOS capacitor left powered in
+       power-down would draw tens of microamperes.
+     - serious
+     - The NMOS capacitors sit on the ref nodes, which are grounded in
+       power-down. Their gate current is simulated and printed.
+     - bias bench (gate_cap_ua, ref2_cap_ua, ref3_cap_ua), powerdown
+       bench.
+   * - S7
+     - The datasheet and README rated 3:1 VSWR at every phase, while only
+       eight phases ran.
+     - serious
+     - Both rate the eight phases that ran and name the open row
+       ruggedness_phase_grid.
+     - doc/datasheet.rst sections 4 and 9.
+   * - S8
+     - The datasheet's Source column was a fixed string and its Status
+       column judged rows itself.
+     - minor
+     - Status is copied from the sign-off report and Source from the
+       heading of each run's netlist.
+     - tests/test_datasheet.py (missing row and garbled report fail).
+   * - S10
+     - Channel length alone buys little stiffness at 0.149 V of Vsd.
+     - serious
+     - The outputs keep L = 0.5 um, and the loop gives the stiffness. A
+       copy with L = 1 um outputs read the same ripple.
+     - doc/design_failures.rst section 27.
+   * - S11
+     - A stiffer mirror alone does not reach 0.05 dB of supply sensitivity.
+     - serious
+     - The held mirror gives @SENS_WORST@ dB at worst.
+     - supply bench, rows supply_sensitivity and
+       supply_sensitivity_low_supply.
+   * - S12
+     - The mirror's own gates are no gate-line bypass.
+     - serious
+     - A dedicated PMOS bypass on the gate line, and the host capacitance
+       off it.
+     - ripple bench at every corner with 10 pF.
+   * - S13
+     - The header's turn-on kicked the gate line, and wake-up failed at
+       slow_cold without the bank.
+     - serious
+     - In power-down the gate line is lifted to VCC, so wake-up starts
+       from a known state, and a start-up device pulls it down until the
+       held node rises.
+     - wakeup bench and loop bench (startup_us) from the DC power-down
+       state at every corner.
+   * - S14
+     - A loop whose second pole is the IREF pin is too slow.
+     - serious
+     - The pin is outside the loop. The loop's only high-impedance node is
+       the gate line, and its phase margin is @PM_MIN@ degrees or more with
+       10 pF and with nothing on IREF.
+     - loop bench, rows loop_phase_margin and loop_phase_margin_no_host.
+   * - S15
+     - Power-down current grows with the mirror.
+     - minor
+     - The mirror keeps its size, and the gate line is lifted to VCC in
+       power-down, so the outputs and the header are both off. The stretch
+       row reads @PD@ uA at 85 C (3.288 uA before).
+     - powerdown bench.

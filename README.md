@@ -5,7 +5,7 @@ last on-chip RF stage of an 802.11b/g transmitter and drives an external
 front-end module from a 50 ohm output. Two npn13G2 common-emitter stages do the
 amplifying: a degenerated class-A driver (stage 2) and a 64-finger output stage
 (stage 3), joined by a low-pass L-section with a Q = 6 series coil. Both stages
-are biased from one 200 uA host reference through a PMOS mirror into
+are biased from one 200 uA host reference through a held PMOS mirror into
 diode-connected replicas that sit beside the stages they bias, and base current
 reaches each stage through resistors rather than chokes. The IP runs from a
 1.08 to 1.32 V rail that it shares with the baseband logic. The output stage
@@ -21,9 +21,9 @@ AM-PM into system simulation, and the datasheet is `doc/datasheet.rst`.
  RFIN -- match -- driver ----- interstage ------- output_stage +-- match -- Cout -- RFOUT
         2.09 pF,  stage 2      Csh, coil, Cblk    stage 3, 64 fingers (drawn core)
         4.68 nH   + QR2 (6)                       + QR3 (8), base loading
-                     ^ ref2 (500 pF)                 ^ ref3 (750 pF)
- IREF ------ bias: PMOS mirror, 750 pF gate bypass to VCC, source header
- PD   ------ power-down: header off, replica bases grounded
+                     ^ ref2 (750 pF)                 ^ ref3 (1.1 nF)
+ IREF ------ bias: NMOS input, held PMOS mirror, 360 pF gate bypass, header
+ PD   ------ power-down: header off, gate line lifted, replica bases grounded
 ```
 
 ## 2 Pins
@@ -36,32 +36,21 @@ The IP has six pins.
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside |
 | VCC   | supply    | 1.08 to 1.32 V, reached through 0.5 ohm of package |
 | GND   | ground    | common emitter ground |
-| IREF  | input     | 200 uA sunk by the host, constant over temperature, also in power-down; at most 2 pF to ground |
+| IREF  | input     | 200 uA sourced by the host, constant over temperature, also in power-down; up to 10 pF to ground |
 | PD    | input     | power-down, CMOS level, high turns the IP off; 22.8 pF at tt while low |
 
-IREF is the gate line of the PMOS mirror. The table below gives its voltage
-over the corners from the bias bench, so that a host sink can be checked for
-compliance. A row of the project's own (iref_compliance) holds the pin at
-least 0.2 V above ground, the compliance of a plain NMOS sink.
+IREF is a diode-connected NMOS to ground. The table below gives its voltage
+over the corners from the bias bench, so that a host source can be checked
+for compliance. A row of the project's own (iref_compliance) holds the rail
+at least 0.2 V above the pin, the compliance of a plain PMOS source.
 
-| Corner    | IREF pin | Below die VCC |
-|-----------|----------|---------------|
-| tt        | 0.7600 V | 0.418 V |
-| slow_hot  | 0.6286 V | 0.431 V |
-| slow_cold | 0.5727 V | 0.488 V |
-| fast_cold | 0.9042 V | 0.393 V |
-| fast_hot  | 0.9641 V | 0.333 V |
+@IREF_TABLE@
 
-The host capacitance on IREF shares charge with the gate bypass on every
-rail step, so it is limited to 2 pF. Every bench carries 2 pF on the pin.
-Section 4 gives the output AM under supply ripple against that capacitance
-at the corners that set the limit.
-
-The 200 uA reference must keep flowing in power-down. The reference diode
-stays at its V_SG so that wake-up needs no recharge of the gate line, and
-the power-down current in section 3 excludes the reference. A host that
-stops the reference in power-down must allow for the recharge of the 752 pF
-gate bypass on wake-up, which the wake-up figure does not include.
+The pin does not follow VCC, so the host capacitance needs no charge on a
+rail step and does not reach the gate line of the mirror. Every bench
+carries 10 pF on the pin. The reference must keep flowing in power-down,
+where it flows through the NMOS diode to ground. It is not part of the
+supply current.
 
 ## 3 Results
 
@@ -139,39 +128,50 @@ long mismatch run in `doc/mismatch.rst`, the crossings in
 
 ## 4 Bias
 
-The mirror copies IREF into ref2 (2.4 mA nominal, QR2 of 6 emitters) and
-ref3 (3.8 mA nominal, QR3 of 8 emitters). The output PMOS keep only 0.149 V
-of source-drain voltage at slow_cold, where the reference device sits at its
-V_SG of 0.484 V, so the mirror runs below its ratio there. The table below
-gives the replica currents from the bias bench against 19 and 12 times the
-200 uA reference. The stage-to-replica ratio, which the mirror_ratio row
-judges, is not affected.
+The host sources IREF into an NMOS diode, and an NMOS copy of 3.9 times
+IREF sinks from the gate line of the PMOS mirror. The mirror's reference
+device sits on the header node like the outputs and drains into QR0, a
+one-emitter copy of the replicas, so its source-drain voltage follows the
+outputs' with the supply. An npn copy of its current is pushed into the gate
+line at twice its value, which closes the loop, so the reference carries
+about 0.4 mA and the outputs feed ref2 (2.4 mA, QR2 of 6 emitters) and ref3
+(3.8 mA, QR3 of 8 emitters). The gate line is the loop's only
+high-impedance node, with a PMOS bypass of about 360 pF to VCC as its
+dominant pole. The ref nodes are bypassed by NMOS capacitors in inversion
+(750 pF and 1.1 nF), which are grounded in power-down. In power-down an
+inverter lifts the gate line to VCC and the header cuts the mirror sources.
+On wake-up a start-up device pulls the gate line down until the held node
+rises.
 
-| Corner    | ref3 replica | Error | ref2 replica | Error | PMOS Vsd (ref3) |
-|-----------|--------------|-------|--------------|-------|-----------------|
-| tt        | 3.679 mA | -3.2 % | 2.339 mA | -2.5 % | 0.310 V |
-| slow_hot  | 3.547 mA | -6.7 % | 2.273 mA | -5.3 % | 0.222 V |
-| slow_cold | 3.390 mA | -10.8 % | 2.163 mA | -9.9 % | 0.149 V |
-| fast_cold | 3.797 mA | -0.1 % | 2.405 mA | +0.2 % | 0.405 V |
-| fast_hot  | 3.858 mA | +1.5 % | 2.448 mA | +2.0 % | 0.486 V |
+The table below gives the replica currents from the bias bench of the
+sign-off run against 12 and 19 times the 200 uA reference, with the PMOS
+source-drain voltage of the ref3 output.
 
-The output AM under supply ripple against the host capacitance on IREF is
-given below for the two corners that set the pin's limit, on the extracted
-core. The slow_cold row comes from `signoff sim signoff/rapier.toml ripple
---corner slow_cold --samples 0 --at ciref=1p,2p,3p,5p,10p`, and the row at
-fast_cold on the 1.08 V supply from `signoff sim signoff/rapier.toml ripple
---corner fast_cold --samples 0 --at vdd=1.08 --at ciref=1p,2p,3p`.
+@REPLICA_TABLE@
 
-| Host capacitance on IREF | 1 pF | 2 pF | 3 pF | 5 pF | 10 pF |
-|--------------------------|------|------|------|------|-------|
-| slow_cold | 0.1123663 dB | 0.1150248 dB | 0.1178242 dB | 0.1235630 dB | 0.1377486 dB |
-| fast_cold at 1.08 V | 0.1510108 dB | 0.1563237 dB | 0.1616159 dB | | |
+The loop figures come from the loop bench, which breaks the loop at the gate
+of the reference device with a series source in a copy of the netlist. It
+also starts the IP from the DC power-down state and times the ref3 mirror
+current to within 0.1 dB of its powered-on value.
 
-The pin is stated for 2 pF. There the ripple bench of the sign-off run reads
-0.07291991 dB at tt, 0.0647646 dB at slow_hot, 0.1150248 dB at slow_cold,
-0.09119915 dB at fast_cold and 0.05801416 dB at fast_hot, and the row of the
-project's own at fast_cold on the 1.08 V supply reads 0.1563237 dB, the
-least margin of the design (0.044 dB).
+@LOOP_TABLE@
+
+The DC supply sensitivity of the gain is given below, from the supply bench
+(S21 at 2.45 GHz at vdd + 15 mV less S21 at vdd - 15 mV, with the stage-3
+collector current and both mirror outputs).
+
+@SUPPLY_TABLE@
+
+The output AM under a 30 mV square ripple, 6 dB below P1dB, is given below
+at 20 MHz from the sign-off run and at 1 MHz from `make ripple-slow`, at the
+two corners with the least margin.
+
+@RIPPLE_TABLE@
+
+With the MIM banks of the earlier bias and 2 pF on IREF the 20 MHz figures
+were 0.1150248 dB at slow_cold and 0.1563237 dB at fast_cold on 1.08 V, and
+0.1377486 dB at slow_cold with 10 pF. The slow_cold margin of the earlier
+bias is not reached (design failures section 27, signoff/pending).
 
 ## 5 Core layout
 
