@@ -139,7 +139,7 @@ crossings: venv
 # fast_cold on the 1.08 V supply (slow_cold runs at 1.08 V already).
 ripple-slow: venv layout
 	mkdir -p build/ripple-slow
-	signoff sim $(CONFIG) ripple --corner slow_cold,fast_cold --samples 0 -j 2 \
+	signoff sim benches/ripple_slow.toml ripple --corner slow_cold,fast_cold --samples 0 -j 2 \
 		--at vdd=1.08 --at ripple_period=1e-6 --out build/ripple-slow/signoff \
 		> build/ripple-slow/ripple-slow.log 2>&1; \
 	    status=$$?; cat build/ripple-slow/ripple-slow.log; exit $$status

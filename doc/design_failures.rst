@@ -374,8 +374,8 @@ In the ripple trough at slow_cold the mirror outputs keep 0.125 V of Vsd and
 the die moves the ref3 output by 2.8 % (own transient of the bias bench with
 the 20 MHz square ripple and no carrier, schematic). The loop crosses over
 near 6 MHz and corrects only part of it within a half period. The ripple row
-reads about 0.135 dB at slow_cold against 0.115 dB with the MIM banks and
-2 pF on IREF. With ideal current sources in place of the mirror outputs it
+read 0.1617945 dB at slow_cold with ref bypasses of 500 and 750 pF (a whole
+sign-off run) against 0.115 dB with the MIM banks and 2 pF on IREF. With ideal current sources in place of the mirror outputs it
 reads 0.058 dB, so the bias sets the rest. Three further attempts, each run
 by the ripple bench at slow_cold (schematic core, 10 pF on IREF), left the
 figure between 0.134 and 0.176 dB:
@@ -386,7 +386,9 @@ figure between 0.134 and 0.176 dB:
 - a faster loop (gate bypass a quarter or none, or the reference sink and
   push doubled), 0.135 to 0.176 dB.
 
-The smallest bypasses were kept. The row holds with about 0.065 dB of margin,
+The ref bypasses were made 750 pF and 1.1 nF, the largest that the area
+limit leaves room for, and the sign-off run reads 0.1372188 dB at slow_cold
+and 0.1460768 dB at fast_cold on 1.08 V. The row holds with 0.063 dB of margin,
 and the margin that the MIM banks gave at slow_cold is listed as open in
 signoff/pending (ripple_margin).
 
@@ -397,3 +399,14 @@ The nodes between a switch and a device that is off (the start-up path and
 the sink's footer) have no DC path in some stepping states, and the
 operating point failed at tt, slow_hot and fast_hot. The sign-off
 configurations set rshunt=1e14, which gives every node 1e-14 S to ground.
+
+29 Absolute bias current through single emitters
+================================================
+
+With QR0 and Qsense of one emitter each, the kit's area mismatch of each
+instance moved the reference current, and the quiescent power over ten
+samples at tt spread 48.7 to 64.5 mW, one sigma 5.41 mW (a run of the bias
+bench with ten samples on a copy). Each is now four emitters at 0.1 mA with
+60 um of rsil apiece, which gives 51.1 to 58.2 mW, one sigma 2.01 mW. The
+larger emitter drop also holds the held node near ref3 at the lower current
+density.

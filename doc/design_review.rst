@@ -544,7 +544,7 @@ placement (S9) are not covered yet.
      - serious
      - The mirror is held: its reference device drains into a copy of the
        replicas, so its Vsd follows the outputs', and a loop sets its
-       current. The ref3 replica runs within @REPLICA_ERR@ of its ratio at
+       current. The ref3 replica runs within -2.6 to +3.5 % of its ratio at
        every corner.
      - supply bench (stage3_step_pct, mirror3_step_pct, mirror2_step_pct)
        and rows supply_sensitivity and supply_sensitivity_low_supply; bias
@@ -553,7 +553,7 @@ placement (S9) are not covered yet.
      - The bypasses made the 1 to 3 MHz supply transfer about 1.3 times
        the DC one, and only 20 MHz was tested.
      - serious
-     - The loop crosses over at @CROSSOVER@ and holds the current from DC.
+     - The loop crosses over at 4.7 to 6.1 MHz and holds the current from DC.
        The ripple bench now takes its ripple period from the run.
      - `make ripple-slow` (1 MHz square ripple at slow_cold and at
        fast_cold on 1.08 V), recorded in README section 4.
@@ -563,7 +563,7 @@ placement (S9) are not covered yet.
      - serious
      - The host sources IREF into an NMOS diode to ground, so the host
        capacitance needs no charge on a rail step. Every bench carries
-       10 pF. The ripple row reads @RIPPLE_FC@ dB there.
+       10 pF. The ripple row reads 0.1460768 dB there.
      - ripple bench, rows ripple_am and ripple_am_low_supply.
    * - S4
      - The gate line needs a low impedance at the ripple edges, not only
@@ -603,7 +603,7 @@ placement (S9) are not covered yet.
    * - S11
      - A stiffer mirror alone does not reach 0.05 dB of supply sensitivity.
      - serious
-     - The held mirror gives @SENS_WORST@ dB at worst.
+     - The held mirror gives 0.03723692 dB at worst.
      - supply bench, rows supply_sensitivity and
        supply_sensitivity_low_supply.
    * - S12
@@ -625,7 +625,7 @@ placement (S9) are not covered yet.
      - A loop whose second pole is the IREF pin is too slow.
      - serious
      - The pin is outside the loop. The loop's only high-impedance node is
-       the gate line, and its phase margin is @PM_MIN@ degrees or more with
+       the gate line, and its phase margin is 65.6 degrees or more with
        10 pF and with nothing on IREF.
      - loop bench, rows loop_phase_margin and loop_phase_margin_no_host.
    * - S15
@@ -633,5 +633,61 @@ placement (S9) are not covered yet.
      - minor
      - The mirror keeps its size, and the gate line is lifted to VCC in
        power-down, so the outputs and the header are both off. The stretch
-       row reads @PD@ uA at 85 C (3.288 uA before).
+       row reads 1.914643 uA at 85 C (3.288 uA before).
      - powerdown bench.
+
+10 Review of the held mirror
+============================
+
+One fresh reader checked the held mirror and its sourced reference input
+with runs on copies (schematic bias, extracted core, 10 pF on IREF). The
+table below lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The loop has about 11 dB of DC gain and crosses over near 6 MHz, so
+       for 100 to 150 ns after a rail edge the mirror acts unheld. With a
+       2 MHz square ripple at fast_cold on the 1.08 V supply the ripple
+       bench read 0.2211 dB (0.1747 dB at 20 MHz), with the ref bypasses
+       then at 500 and 750 pF. Own decks without carrier gave 3.9 % of
+       stage-3 current peak to peak at 2 MHz and 200 kHz against 2.4 % at
+       20 MHz.
+     - serious
+     - Not fixed. The cause of the low loop gain (a hand estimate gives
+       about 58) is not found. Listed in signoff/pending (ripple_slow_rate).
+     - `make ripple-slow` (1 MHz), README section 4.
+   * - T2
+     - QR0 and Qsense were single emitters, so the kit's 10 % area
+       mismatch moved the absolute bias current. Over ten samples at tt
+       the quiescent power spread 48.7 to 64.5 mW (5.41 mW one sigma)
+       against 65 mW, which no row saw, because mirror_ratio compares
+       stage and replica.
+     - serious
+     - Four emitters each at 0.1 mA with 60 um of rsil apiece: 51.1 to
+       58.2 mW (2.01 mW one sigma) over the same ten samples.
+     - `signoff sim signoff/rapier.toml bias --corner tt --samples 10`,
+       recorded in doc/mismatch.rst.
+   * - T3
+     - The reference sink's drain follows the gate line with the supply,
+       and it is the largest DC supply term left (0.235 % per 30 mV at
+       fast_cold on 1.08 V).
+     - minor
+     - Not fixed. A cascode on it failed the operating point (design
+       failures section 25). The supply rows hold with margin.
+     - supply bench, rows supply_sensitivity and
+       supply_sensitivity_low_supply.
+   * - T4
+     - The pin table of the plan still states a sunk reference 0.33 to
+       0.48 V below VCC.
+     - minor
+     - The README and the datasheet state the sourced reference, the pin
+       voltage above ground and the compliance row.
+     - bias bench (iref_pin_v, iref_headroom_v), row iref_compliance.

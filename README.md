@@ -32,7 +32,7 @@ The IP has six pins.
 
 | Pin   | Direction | Function |
 |-------|-----------|----------|
-| RFIN  | input     | RF input, matched to 50 ohm (S11 of -17.4 dB or better), AC-coupled inside |
+| RFIN  | input     | RF input, matched to 50 ohm (S11 of -17.38 dB or better), AC-coupled inside |
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside |
 | VCC   | supply    | 1.08 to 1.32 V, reached through 0.5 ohm of package |
 | GND   | ground    | common emitter ground |
@@ -44,7 +44,13 @@ over the corners from the bias bench, so that a host source can be checked
 for compliance. A row of the project's own (iref_compliance) holds the rail
 at least 0.2 V above the pin, the compliance of a plain PMOS source.
 
-@IREF_TABLE@
+| Corner    | IREF pin | Rail less pin |
+|-----------|----------|---------------|
+| tt        | 0.4261 V | 0.7739 V |
+| slow_hot  | 0.4683 V | 0.6117 V |
+| slow_cold | 0.4606 V | 0.6194 V |
+| fast_cold | 0.3899 V | 0.9301 V |
+| fast_hot  | 0.3957 V | 0.9243 V |
 
 The pin does not follow VCC, so the host capacitance needs no charge on a
 rail step and does not reach the gate line of the mirror. Every bench
@@ -54,13 +60,15 @@ supply current.
 
 ## 3 Results
 
-The table below gives the figures of `signoff run signoff/rapier.toml` at
+The table below gives the figures of `signoff run signoff/rapier.toml`, as
+run by `.ci/run` on a clean clone of the circuit as it is now, at
 the typical corner and as the worst of the corners that each row is judged
 at. The Source column says where each figure comes from: "extracted core"
 means the whole IP in ngspice with the output stage simulated from its
 extracted layout and the other blocks from their schematics with estimated
 wire loads, and "model" means the Verilog-A envelope model fitted at the same
-corner to a power sweep of the extracted core. The run ends in SIGNOFF PASS,
+corner to a power sweep of the extracted core, and "netlist" means counted
+from the netlist that the run simulates. The run ends in SIGNOFF PASS,
 and so does the core's own configuration, `signoff run
 signoff/output_stage.toml`, with the whole-circuit gain on the extracted core
 (core_gain). Extraction finds 454.6 fF of wiring capacitance in the core. A
@@ -69,42 +77,55 @@ samples has no figure without mismatch.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
-| Gain at 2.45 GHz, transient (function) | at least 17 dB | 26.81176 dB | 23.22675 dB | slow_hot | extracted core |
-| Small-signal S21 at 2.45 GHz | at least 17 dB | 26.80375 dB | 23.25222 dB | slow_hot | extracted core |
-| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000513 | 1.000000416 | fast_cold | extracted core |
-| Output P1dB | at least 7 dBm | 10.17518 dBm | 8.962679 dBm | slow_hot | extracted core |
-| PAE at P1dB | at least 12 % | 19.29987 % | 17.07136 % | slow_hot | extracted core |
-| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 0.9701092 deg | 1.4641 deg | slow_hot | extracted core |
-| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07291991 dB | 0.1150248 dB | slow_cold | extracted core |
-| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.4790273 us | 0.5092024 us | slow_hot | extracted core |
-| Quiescent power | at most 65 mW (tt) | 51.86906 mW | | | extracted core |
-| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % | | 3.852921 % | tt sample 2 | extracted core |
-| Model P1dB against transistors | at most 0.5 dB | 0.1171714 dB | 0.1979305 dB | fast_cold | model against extracted core |
-| Peak collector voltage at P1dB (reported) | none | 2.122094 V | 2.34345 V | fast_cold | extracted core |
-| EVM, 64-QAM OFDM 6 dB below P1dB (stretch) | at most 4.4 % | 3.120833 % | 3.167073 % | fast_cold | model |
-| Power-down current at 85 C (stretch, not met) | at most 1 uA | 0.9159139 uA | 3.288396 uA | fast_cold, fast_hot | extracted core |
-| Input match S11 (project row) | at most -10 dB | -18.4439 dB | -17.41267 dB | slow_hot | extracted core |
-| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB | | 0.1563237 dB | fast_cold, 1.08 V | extracted core |
-| Model P1dB (project row) | at least 7 dBm | 10.05801 dBm | 8.865102 dBm | slow_hot | model |
-| IREF pin above ground (project row) | at least 0.2 V | 0.7600076 V | 0.5727026 V | slow_cold | extracted core |
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 27.05824 dB | 23.50759 dB | slow_hot | extracted core |
+| Small-signal S21 at 2.45 GHz | at least 17 dB | 27.05057 dB | 23.53321 dB | slow_hot | extracted core |
+| Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000515 | 1.000000417 | fast_cold | extracted core |
+| Output P1dB | at least 7 dBm | 10.23307 dBm | 9.003077 dBm | slow_hot | extracted core |
+| PAE at P1dB | at least 12 % | 18.4919 % | 16.21139 % | slow_hot | extracted core |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 0.9928654 deg | 1.493162 deg | slow_hot | extracted core |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07337701 dB | 0.1372188 dB | slow_cold | extracted core |
+| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.386228 us | 0.401574 us | slow_hot | extracted core |
+| Quiescent power | at most 65 mW (tt) | 55.407202744 mW |  |  | extracted core |
+| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % |  | 4.9013196327 % | tt sample 1 | extracted core |
+| Model P1dB against transistors | at most 0.5 dB | 0.08840719 dB | 0.1642751 dB | fast_cold | model against extracted core |
+| Peak collector voltage at P1dB (reported) | none | 2.130147 V | 2.347136 V | fast_cold | extracted core |
+| EVM, 64-QAM OFDM 6 dB below P1dB (stretch) | at most 4.4 % | 3.113316 % | 3.158105 % | fast_hot | model |
+| Power-down current at 85 C (stretch, not met) | at most 1 uA | 0.55359765394 uA | 1.9146434789 uA | fast_hot temp=85 | extracted core |
+| Input match S11 (project row) | at most -10 dB | -18.35544 dB | -17.38063 dB | slow_hot | extracted core |
+| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB |  | 0.1460768 dB | fast_cold vdd=1.08 | extracted core |
+| Model P1dB (project row) | at least 7 dBm | 10.14466 dBm | 8.93849 dBm | slow_hot | model |
+| Rail less IREF pin voltage (project row) | at least 0.2 V | 0.77393066411 V | 0.61173007633 V | slow_hot | extracted core |
+| S21 change over 30 mV of supply (project row) | at most 0.05 dB | 0.028018380734 dB | 0.030045863941 dB | fast_cold | extracted core |
+| S21 change over 30 mV, fast_cold at 1.08 V (project row) | at most 0.05 dB |  | 0.03723692278 dB | fast_cold vdd=1.08 | extracted core |
+| Held-mirror loop phase margin, 10 pF on IREF (project row) | at least 45 deg | 67.7433 deg | 65.64626 deg | fast_cold | extracted core |
+| Held-mirror loop phase margin, nothing on IREF (project row) | at least 45 deg | 67.73401 deg | 65.6416 deg | fast_cold ciref=0 | extracted core |
+| Held-mirror start-up from power-down (project row) | at most 1 us | 0.340731 us | 0.3587811 us | slow_hot | extracted core |
+| MIM and MOS gate area of the IP (project row) | at most 0.3 mm^2 | 0.2922944 mm^2 |  |  | netlist |
 
 The datasheet, `doc/datasheet.rst`, gives the same rows with the figures of
 each corner, the fitted model parameters, S-parameter and ruggedness figures
-and the main curves. The model's P1dB lies 0.098 to 0.198 dB below the
-transistors'. The EVM at 6 dB below P1dB is 3.119 to 3.167 %, and the output
-spectrum keeps 6.526 dB or more below the 802.11g transmit mask at every
+and the main curves. The model's P1dB lies 0.056 to 0.164 dB below the
+transistors'. The EVM at 6 dB below P1dB is 3.074 to 3.158 %, and the output
+spectrum keeps 6.531 dB or more below the 802.11g transmit mask at every
 corner.
 
 The lowest mu in the band where the IP has gain, 0.5 to 10 GHz, is printed
-beside mu_min: 1.079709 at tt and 1.075157 at fast_cold, both at 0.5 GHz.
+beside mu_min: 1.080040 at tt and 1.075494 at fast_cold, both at 0.5 GHz.
 The compression bench also prints the peaks of stage 3. At P1dB the
-collector reaches 2.122 V at tt and 2.343 V at fast_cold, and the
-collector-base voltage 1.322 V and 1.506 V. At 3 dB above P1dB, the peaks of
-an OFDM record 6 dB below P1dB, Vcb reaches 1.823 V at fast_hot. Over the
+collector reaches 2.130 V at tt and 2.347 V at fast_cold, and the
+collector-base voltage 1.327 V and 1.509 V. At 3 dB above P1dB, the peaks of
+an OFDM record 6 dB below P1dB, Vcb reaches 1.821 V at fast_hot. Over the
 whole sweep, which ends 10 to 15 dB above the input P1dB, Vcb reaches
-2.589 V at fast_cold. Under a 3:1 load at the eight phases of the ruggedness run, 0 to 315 degrees in 45 degree steps at fast_cold and fast_hot, 3 dB above P1dB, Vcb reaches 2.660 V and Vce 3.487 V at fast_cold and 45 degrees (`make ruggedness`), and the 3:1 rating holds for those phases alone, because edited copies read 2.681 V at 40 degrees and no run finishes at 35 degrees (open row ruggedness_phase_grid in signoff/pending). The driver's own 1 dB compression
-lies 7.790 dB above its level at chain P1dB at tt and 6.837 dB at
-slow_cold.
+2.613 V at fast_cold. The driver's own 1 dB compression lies 7.928 dB above
+its level at chain P1dB at tt and 7.144 dB at slow_cold.
+
+The ruggedness run (`make ruggedness`, doc/ruggedness.rst) was made with the
+earlier bias and has not been repeated. Under a 3:1 load at its eight phases,
+0 to 315 degrees in 45 degree steps at fast_cold and fast_hot, 3 dB above
+P1dB, Vcb reached 2.660 V and Vce 3.487 V at fast_cold and 45 degrees. The
+3:1 rating holds for those phases alone, because edited copies read 2.681 V
+at 40 degrees and no run finishes at 35 degrees (open row
+ruggedness_phase_grid in signoff/pending).
 
 The S-parameters at 2.45 GHz are given below, with the core extracted. The
 output is matched for power, not for S22. `make` writes the S-parameters of
@@ -112,11 +133,11 @@ each corner as Touchstone files under `build/touchstone`.
 
 | Corner    | S21 | S11 | S22 |
 |-----------|-----|-----|-----|
-| tt        | 26.80 dB | -18.44 dB | -2.41 dB |
-| slow_hot  | 23.25 dB | -17.41 dB | -1.93 dB |
-| slow_cold | 25.98 dB | -18.81 dB | -1.95 dB |
-| fast_cold | 29.19 dB | -19.60 dB | -2.68 dB |
-| fast_hot  | 26.00 dB | -19.35 dB | -2.81 dB |
+| tt        | 27.05 dB | -18.36 dB | -2.40 dB |
+| slow_hot  | 23.53 dB | -17.38 dB | -1.92 dB |
+| slow_cold | 26.57 dB | -18.70 dB | -1.94 dB |
+| fast_cold | 29.43 dB | -19.45 dB | -2.67 dB |
+| fast_hot  | 26.01 dB | -19.32 dB | -2.80 dB |
 
 Items still open, with their reasons, are listed in `signoff/pending`. The
 datasheet is `doc/datasheet.rst`. The design review and its cover are in
@@ -147,26 +168,48 @@ The table below gives the replica currents from the bias bench of the
 sign-off run against 12 and 19 times the 200 uA reference, with the PMOS
 source-drain voltage of the ref3 output.
 
-@REPLICA_TABLE@
+| Corner    | ref3 replica | Error | ref2 replica | Error | PMOS Vsd (ref3) |
+|-----------|--------------|-------|--------------|-------|-----------------|
+| tt        | 3.817 mA | +0.5 % | 2.423 mA | +1.0 % | 0.306 V |
+| slow_hot  | 3.702 mA | -2.6 % | 2.372 mA | -1.2 % | 0.217 V |
+| slow_cold | 3.740 mA | -1.6 % | 2.388 mA | -0.5 % | 0.140 V |
+| fast_cold | 3.933 mA | +3.5 % | 2.480 mA | +3.3 % | 0.401 V |
+| fast_hot  | 3.879 mA | +2.1 % | 2.446 mA | +1.9 % | 0.485 V |
 
 The loop figures come from the loop bench, which breaks the loop at the gate
 of the reference device with a series source in a copy of the netlist. It
 also starts the IP from the DC power-down state and times the ref3 mirror
 current to within 0.1 dB of its powered-on value.
 
-@LOOP_TABLE@
+| Corner    | Phase margin, 10 pF | Phase margin, 0 pF | Crossover | DC loop gain | Start-up |
+|-----------|------|------|------|------|------|
+| tt        | 67.7433 deg | 67.7340 deg | 5.463 MHz | 10.42 dB | 0.3407 us |
+| slow_hot  | 69.8199 deg | 69.8016 deg | 4.735 MHz | 11.16 dB | 0.3588 us |
+| slow_cold | 66.8154 deg | 66.7852 deg | 5.352 MHz | 9.926 dB | 0.3566 us |
+| fast_cold | 65.6463 deg | 65.6416 deg | 6.122 MHz | 9.743 dB | 0.3391 us |
+| fast_hot  | 69.3743 deg | 69.3734 deg | 5.162 MHz | 11.16 dB | 0.3428 us |
 
 The DC supply sensitivity of the gain is given below, from the supply bench
 (S21 at 2.45 GHz at vdd + 15 mV less S21 at vdd - 15 mV, with the stage-3
 collector current and both mirror outputs).
 
-@SUPPLY_TABLE@
+| Corner    | S21 step | Stage-3 current | ref3 mirror | ref2 mirror |
+|-----------|----------|-----------------|-------------|-------------|
+| tt | +0.0280184 dB | +0.493 % | +0.288 % | +0.270 % |
+| slow_hot | +0.0180755 dB | +0.329 % | +0.178 % | +0.117 % |
+| slow_cold | +0.0129401 dB | +0.354 % | +0.159 % | -0.046 % |
+| fast_cold | +0.0300459 dB | +0.568 % | +0.286 % | +0.277 % |
+| fast_hot | +0.0223610 dB | +0.442 % | +0.216 % | +0.211 % |
+| fast_cold at 1.08 V | +0.0372369 dB | +0.645 % | +0.382 % | +0.299 % |
 
 The output AM under a 30 mV square ripple, 6 dB below P1dB, is given below
 at 20 MHz from the sign-off run and at 1 MHz from `make ripple-slow`, at the
 two corners with the least margin.
 
-@RIPPLE_TABLE@
+| Corner | 20 MHz | 1 MHz |
+|--------|--------|-------|
+| slow_cold | 0.1372188 dB | not run |
+| fast_cold at 1.08 V | 0.1460768 dB | not run |
 
 With the MIM banks of the earlier bias and 2 pF on IREF the 20 MHz figures
 were 0.1150248 dB at slow_cold and 0.1563237 dB at fast_cold on 1.08 V, and
@@ -184,9 +227,25 @@ kit's current-density rules. The core measures 110.0 um by 128.1 um
 (14091 um^2). It has no DRC error, matches its schematic in signoff's LVS and
 in the kit's KLayout LVS, and its extraction adds 454.6 fF of wiring
 capacitance, most of it on c3, b3 and ref3 and the rest on the resistor
-bodies. The MIM capacitors of the IP take 1.412 mm^2, of which
-the bias bypasses take 1.333 mm^2, all in squares of 75 um or less as the
-kit's rule MIM.g asks. The coils are lumped models outside the core.
+bodies. The coils are lumped models outside the core and outside the IP's
+area.
+
+The capacitors and the bias devices are counted by the area bench from the
+netlist that the sign-off run simulates. The table below gives the MIM and
+MOS gate area of each block.
+
+| Block | Area |
+|-------|------|
+| driver | 0.0014 mm^2 |
+| interstage | 0.0030 mm^2 |
+| output_stage | 0.0000 mm^2 |
+| bias | 0.2134 mm^2 |
+| output_network | 0.0745 mm^2 |
+| whole IP (MIM 0.0789, MOS 0.2134) | 0.2923 mm^2 |
+
+The row capacitor_area holds the total at 0.3 mm^2 or less. The MIM left is
+the matching network, the DC blocks and the 101 pF supply decoupling, all
+below the kit's largest device (rule MIM.g).
 
 ![output_stage layout](doc/output_stage_layout.png)
 
@@ -199,16 +258,17 @@ make          # project venv, sizing report, core layout, model, Touchstone view
 make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-From a fresh clone with an empty HOME, `make` took 38.5 s and `make test`
-10 min 0 s on the 8-core development machine, venv included, while another
-run kept two of the cores busy. `make` also writes the Touchstone views and
-compiles the model.
+@BUILD_TIMES@
+
+signoff uses every core that the process may run on. `make test
+SIGNOFF_JOBS=4` passes `-j 4` to each `signoff run`, and `signoff sim` takes
+`-j` directly.
 
 Outside CI, `make datasheet` reruns the sign-off and rewrites the tables and
 plots of the datasheet under `doc/datasheet`, `make ruggedness` runs the
 3:1 VSWR run at fast_cold and fast_hot (about 12 min on two cores),
 `make mismatch` runs 100 fixed-seed samples of the bias bench at tt and
-fast_hot, `make crossings` runs the shortest bench of each block at the
+fast_hot, `make ripple-slow` runs the ripple bench with a 1 MHz ripple, `make crossings` runs the shortest bench of each block at the
 crossings of the specification ranges, `make bench BENCH=compression
 CORNER=slow_hot` runs one bench at one corner, and `make tables` regenerates
 the sizing tables under `sizing/tables` from ngspice. `.ci/run` installs the
