@@ -34,25 +34,26 @@ the same runs.
 2 Results
 =========
 
-The table below gives the signed ratio errors over 100 samples, from the
-runs above on the circuit as it is now (run with -j 2 and a run folder of
-their own, which changes no figure).
+The table below gives the ratio errors (magnitude) and the quiescent power
+over the samples, from the runs above on the circuit as it is now (run with
+-j 3 and run folders of their own, which changes no figure). The held
+mirror changed the netlist, so these samples are new draws.
 
-========= ========= ======== ========= ========= ========= ============
-Corner    Mirror    Mean     Std dev   Lowest    Highest   Worst sample
-========= ========= ======== ========= ========= ========= ============
-tt        stage 3   -0.64 %  2.35 %    -5.63 %   +5.92 %
-tt        driver    -0.20 %  2.79 %    -7.35 %   +8.00 %   8.004341 %
-fast_hot  stage 3   +0.76 %  2.36 %    -4.26 %   +7.35 %
-fast_hot  driver    +0.92 %  2.78 %    -6.25 %   +9.10 %   9.101764 %
-========= ========= ======== ========= ========= ========= ============
+========= ======= ========== ========== ========== ========== ==================
+Corner    Samples Stage 3    Stage 3    Driver     Driver     Quiescent power
+                  mean       worst      mean       worst
+========= ======= ========== ========== ========== ========== ==================
+tt        100     1.80 %     6.570965 % 2.34 %     6.56124 %  51.14 to 58.30 mW
+fast_hot  98      1.81 %     7.38051 %  2.57 %     7.742730 % 57.35 to 65.84 mW
+========= ======= ========== ========== ========== ========== ==================
 
-The worst of 100 samples is 8.004341 % at tt (sample 80, driver) and
-9.101764 % at fast_hot (sample 80, driver), both under the 10 % limit. The
-ten samples of the sign-off run reach 3.853 % at tt. A change of the
-netlist that adds or removes instances with a mismatch model moves every
-later draw of a seed, so the samples differ between revisions of the
-circuit, and the long run is repeated after each such change.
+The worst of 100 samples at tt is 6.570965 % (sample 48), and of the 98
+samples that ran at fast_hot 7.742730 %, both under the 10 % limit. Samples
+34 and 50 at fast_hot stopped at the operating point (timestep too small
+after gmin and source stepping), so they give no figure. That failure is
+listed in signoff/pending. The quiescent power spreads with one sigma of
+1.33 mW at tt, where the limit applies, so no sample comes near 65 mW. The
+ten samples of the sign-off run reach 4.901 % at tt.
 
 3 Design
 ========
