@@ -21,36 +21,37 @@ the compiled model's sweep and the OFDM record.
 2 Times
 =======
 
-The table below compares each bench at tt with its budget.
+The table below compares each bench at tt with its budget, from the final
+clean-clone run of `.ci/run`. While it ran, `make ripple-slow` kept two more
+cores busy, so the parallel runs shared the machine with two ngspice
+processes besides their own eight.
 
 ============ ======= ======= =============== =====
 Bench        Budget  tt      slowest corner  runs
 ============ ======= ======= =============== =====
-function     0.5 min 10.2 s  11.3 s          5
-sparam       0.5 min 4.3 s   4.3 s           5
-bias         0.5 min 2.4 s   2.4 s           15
-powerdown    0.5 min 1.6 s   1.6 s           5
-ripple       2.5 min 186 s   187 s           6
-compression  3 min   127 s   136 s           5
-wakeup       3 min   73 s    73 s            5
-model        4 min   144 s   156 s           5
+function     0.5 min 37.7 s  38.9 s          5
+sparam       0.5 min 7.5 s   10.1 s          5
+supply       0.5 min 16.2 s  16.2 s          6
+loop         0.5 min 24.1 s  24.1 s          10
+bias         0.5 min 7.0 s   8.4 s           15
+powerdown    0.5 min 3.2 s   6.7 s           5
+area         0.5 min 0.3 s   0.4 s           5
+ripple       2.5 min 552 s   669 s           6
+compression  3 min   416 s   475 s           5
+wakeup       3 min   203 s   250 s           5
+model        4 min   419 s   442 s           5
 ============ ======= ======= =============== =====
 
-The ripple bench, 186 s at tt and 187 s at fast_cold in the parallel run,
-passes its 2.5 min budget by 37 s. With only its own two runs on the
-machine (`signoff sim signoff/rapier.toml ripple --corner tt --samples 0
--j 2`) it took 153.4 s at tt, so it passes the budget by 3 s even without
-the load of the other runs. The bias bench runs ten fixed-seed mismatch samples
-beside its five corners, and the ripple bench runs once more for the row at
-fast_cold on the 1.08 V supply. The powerdown times are those of the runs
-at 85 C. The function bench of signoff/output_stage.toml takes the same time
-as in the table. Of `.ci/run`, which took 11 min 31 s, the spec check of
-signoff/rapier.toml took 436 s and its planted faults 204 s, most of it the
-model bench at five corners for the fault of the output match. DRC, LVS and
-extraction of the core took 9 s. From a fresh clone with an empty HOME,
-`make` took 38.5 s and `make test` 10 min 0 s while another run kept two
-cores busy. `make ruggedness`, outside CI, took 686 s at fast_cold and 700 s
-at fast_hot on one core each.
+The runs of the spec check add up to 148 CPU minutes, against about 100 in
+the plan, and every transient bench passes its budget by two to three times.
+With the held mirror each run is slower than with the MIM banks: the
+function bench at tt took 14.75 s with three other runs on the machine, and 37.7 s in the
+parallel run. The cause is not found. The loop, supply and area benches are
+new, and together they take under 2 CPU minutes. The spec check of
+signoff/rapier.toml took 1262 s and its planted faults 436 s, and the
+whole of `.ci/run` took 30 min 3 s on the 8-core machine, venv included, 3 s over the 30 minute aim. From a fresh clone with
+an empty HOME, `make pytest` took 50 s with the venv and `make` 45 s.
+`make ruggedness` was not rerun with the held mirror.
 
 3 Settings that set the times
 =============================

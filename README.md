@@ -258,7 +258,11 @@ make          # project venv, sizing report, core layout, model, Touchstone view
 make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-@BUILD_TIMES@
+From a fresh clone with an empty HOME, `make pytest` took 50 s and `make`
+45 s on the 8-core development machine, venv included. `.ci/run`, which
+calls `make test`, took 30 min 3 s on a clean clone while `make ripple-slow`
+kept two more cores busy (doc/bench_times.rst). `make` also writes the
+Touchstone views and compiles the model.
 
 signoff uses every core that the process may run on. `make test
 SIGNOFF_JOBS=4` passes `-j 4` to each `signoff run`, and `signoff sim` takes
