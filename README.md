@@ -208,9 +208,11 @@ two corners with the least margin.
 
 | Corner | 20 MHz | 1 MHz |
 |--------|--------|-------|
-| slow_cold | 0.1372188 dB | not run |
-| fast_cold at 1.08 V | 0.1460768 dB | not run |
+| slow_cold | 0.1372188 dB | 0.1900718 dB |
+| fast_cold at 1.08 V | 0.1460768 dB | 0.1906374 dB |
 
+At 1 MHz the loop holds too little of the step, and the figures lie close
+to the 0.2 dB limit (signoff/pending, ripple_slow_rate).
 With the MIM banks of the earlier bias and 2 pF on IREF the 20 MHz figures
 were 0.1150248 dB at slow_cold and 0.1563237 dB at fast_cold on 1.08 V, and
 0.1377486 dB at slow_cold with 10 pF. The slow_cold margin of the earlier
@@ -258,8 +260,8 @@ make          # project venv, sizing report, core layout, model, Touchstone view
 make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-From a fresh clone with an empty HOME, `make pytest` took 50 s and `make`
-45 s on the 8-core development machine, venv included. `.ci/run`, which
+From a fresh clone with an empty HOME, `make pytest` took 50 s with the
+venv, and `make` 45 s after it, on the 8-core development machine. `.ci/run`, which
 calls `make test`, took 30 min 3 s on a clean clone while `make ripple-slow`
 kept two more cores busy (doc/bench_times.rst). `make` also writes the
 Touchstone views and compiles the model.
