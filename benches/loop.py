@@ -9,7 +9,6 @@ import numpy as np
 
 from rapier.bench import figure, note, run_dir
 from rapier.envelope import settle_time
-from rapier.raw import RawFileError
 from rapier.spice import harness, run
 
 # The loop is broken at the gate of the reference device xmp0, a gate, so a
@@ -100,16 +99,8 @@ def phase_margin(frequency, gain):
     return crossover, 180.0 + np.degrees(at_crossover)
 
 
-def vector(plot, name):
-    """A real vector that ngspice wrote as a current or as a plain vector."""
-    for candidate in (name, f"i({name})", f"v({name})"):
-        try:
-            return plot.vector(candidate).real
-        except RawFileError:
-            continue
-    raise SystemExit(f"the raw file has no vector {name}")
-
-
+# The transient writes the vector made from a device current as i(mirror),
+# the operating point as mirror.
 def startup(folder):
     """Time after PD falls for the ref3 mirror output to settle within the band."""
     probe = "@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]"
@@ -122,7 +113,7 @@ let mirror = {probe}
 write powered.raw mirror
 .endc
 """
-    powered = float(vector(run(folder, "powered", body), "mirror")[0])
+    powered = float(run(folder, "powered", body).vector("mirror").real[0])
     if not powered > 0:
         raise SystemExit(f"the powered-on mirror output carries {powered:.4g} A")
 
@@ -139,7 +130,7 @@ write startup.raw mirror
 """
     plot = run(folder, "startup", body)
     t = plot.vector("time").real
-    mirror = vector(plot, "mirror")
+    mirror = plot.vector("i(mirror)").real
     level_db = 20.0 * np.log10(np.maximum(mirror, 1e-12) / powered)
     return settle_time(t, level_db, RELEASE, 0.0, BAND_DB), powered
 
