@@ -6,7 +6,7 @@
 .include benches/harness.inc
 
 vsup    sup   0     {vdd}
-vpd     pdsrc 0     0
+vpd     pdsrc 0     pwl(0 {vdd} 20n {vdd} 21n 0)
 rsrc    rfin  0     50
 rload   rfout 0     50
 
@@ -16,24 +16,28 @@ rload   rfout 0     50
 vsense  sense 0     0.1
 xrsense sense 0     0 rsil w=1u l=6.5u
 
+* The run starts at the DC power-down point and wakes at 20 ns, as the chip
+* does. The powered operating point of the held loop fails to converge for
+* some mismatch samples, while every sample wakes from power-down.
 .control
 save v(sup) v(vcc) v(xdut.ref2) v(xdut.ref3) v(iref) v(xdut.xbias.head) v(xdut.xbias.gate) i(vsup)
 + i(viref) @n.xdut.xbias.xmna.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xcgate.nsg13_lv_pmos[ige] @n.xdut.xbias.xcref2.nsg13_lv_nmos[ige] @n.xdut.xbias.xcref3.nsg13_lv_nmos[ige]
 + v(xdut.b3) v(xdut.c3) i(vsense) i(l.xdut.xnet.xchoke3.lwind) @r.xdut.xnet.xchoke3.rloss[i]
-tran 10n 2u
+tran 10n 3u
 
 * ------------------------------------------------------------------------------
 * Stage 3 and QR3 at the end of the run
 * ------------------------------------------------------------------------------
 * Emitter currents: the stage takes its collector current through choke 3
 * and its base current through the eight base resistors, and QR3 takes the
-* rest of the ref3 mirror output.
+* rest of the ref3 mirror output less the gate current of the ref3 bypass.
 let last = length(time) - 1
 let base3 = 8 * (v(xdut.ref3)[last] - v(xdut.b3)[last]) * (-i(vsense)[last]) / 0.1
 let collector3 = i(l.xdut.xnet.xchoke3.lwind)[last] + @r.xdut.xnet.xchoke3.rloss[i][last]
 let stage3 = collector3 + base3
-let replica3 = @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids][last] - base3
+let ref3_cap = @n.xdut.xbias.xcref3.nsg13_lv_nmos[ige][last]
+let replica3 = @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids][last] - base3 - ref3_cap
 
 * ------------------------------------------------------------------------------
 * Driver collector currents
@@ -80,7 +84,7 @@ let iref_pin_v = v(iref)[last]
 let iref_headroom_v = v(sup)[last] - v(iref)[last]
 let gate_cap_ua = 1e6 * abs(@n.xdut.xbias.xcgate.nsg13_lv_pmos[ige][last])
 let ref2_cap_ua = 1e6 * @n.xdut.xbias.xcref2.nsg13_lv_nmos[ige][last]
-let ref3_cap_ua = 1e6 * @n.xdut.xbias.xcref3.nsg13_lv_nmos[ige][last]
+let ref3_cap_ua = 1e6 * ref3_cap
 let iref_pin_ua = -1e6 * i(viref)[last]
 let iref_device_ua = 1e6 * @n.xdut.xbias.xmna.nsg13_lv_nmos[ids][last]
 

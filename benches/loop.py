@@ -11,12 +11,20 @@ from rapier.bench import figure, note, run_dir
 from rapier.envelope import settle_time
 from rapier.spice import harness, run
 
-# The loop is broken at the gate of the reference device xmp0, a gate, so a
-# series source there sees a high impedance on one side and the bypassed gate
-# line on the other, and voltage injection gives the loop gain directly.
-DEVICE   = "xmp0"
+# The gate line is the node that every path of the loop passes through. It is
+# cut between its drivers (push, sink, bypass, lift, start-up) and the gates
+# that it drives. A cut at one gate only leaves the other outputs closing a
+# second, positive loop through the supply current, the package and the
+# header node, which is the reference device's source.
+DRIVEN   = ("xmp0", "xmp2", "xmp3")
 GATE     = "gate"
-BROKEN   = "gate_loop"
+BROKEN   = "gate_load"
+
+# Neither side of the cut is ideal (the gate line is bypassed, the driven
+# gates carry their overlap and the outputs' Cgs), so the loop gain comes from
+# a voltage and a current injection at the same cut (Middlebrook).
+SWEEP    = "dec 40 1e3 10e9"
+PROBE_HZ = 1e6
 
 RELEASE  = 20e-9
 EDGE     = 1e-9
@@ -31,29 +39,51 @@ rload   rfout 0     50
 
 
 def broken_netlist(text):
-    """The netlist with a loop-gain probe in series with the gate of xmp0 in bias."""
+    """The netlist with the gate line of bias cut ahead of the gates it drives.
+
+    The driven gates move to a node of their own, a series source joins it to
+    the gate line, and a current source can inject into the gate line.
+    """
     lines = text.splitlines()
     inside = False
-    hits = []
+    found = {}
+    ends = None
     for index, line in enumerate(lines):
         tokens = line.split()
         if not tokens:
             continue
-        if tokens[0].lower() == ".subckt":
+        word = tokens[0].lower()
+        if word == ".subckt":
             inside = tokens[1] == "bias"
-        elif tokens[0].lower() == ".ends":
+        elif word == ".ends" and inside:
             inside = False
-        elif inside and tokens[0].lower() == DEVICE:
-            hits.append(index)
-    if len(hits) != 1:
-        raise SystemExit(f"found {len(hits)} instances {DEVICE} in subcircuit bias, not one")
-    tokens = lines[hits[0]].split()
-    if tokens[2] != GATE:
-        raise SystemExit(f"{DEVICE} has its gate on {tokens[2]}, not on {GATE}")
-    tokens[2] = BROKEN
-    lines[hits[0]] = " ".join(tokens)
-    lines.insert(hits[0] + 1, f"vloop {BROKEN} {GATE} dc 0 ac 1")
+            ends = index
+        elif inside and word in DRIVEN:
+            if word in found:
+                raise SystemExit(f"subcircuit bias holds {word} twice")
+            if tokens[2] != GATE:
+                raise SystemExit(f"{word} has its gate on {tokens[2]}, not on {GATE}")
+            tokens[2] = BROKEN
+            lines[index] = " ".join(tokens)
+            found[word] = index
+    missing = [name for name in DRIVEN if name not in found]
+    if missing:
+        raise SystemExit(f"subcircuit bias has no {', '.join(missing)}")
+    lines[ends:ends] = [f"vloop {BROKEN} {GATE} dc 0 ac 0",
+                        f"iloop 0 {GATE} dc 0 ac 0"]
     return "\n".join(lines) + "\n"
+
+
+def combined_gain(forward, returned, through):
+    """Loop gain from the two injections at one cut.
+
+    FORWARD and RETURNED are the voltages on the driven and driving sides with
+    the series source at 1, THROUGH the current from the driving side into the
+    driven side with 1 A injected into the driving side.
+    """
+    voltage = -returned / forward
+    current = (1.0 - through) / through
+    return (voltage * current - 1.0) / (voltage + current + 2.0)
 
 
 def loop_gain(folder):
@@ -63,26 +93,45 @@ def loop_gain(folder):
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     probed = folder / "loop_cells.spice"
     probed.write_text(broken_netlist(Path(netlist).read_text()))
+    source = "v.xdut.xbias.vloop"
     body = f""".include {header}
 .include {probed}
 {harness()}
 {PORTS}
 vpd     pdsrc 0     0
 .control
-ac dec 40 1e3 10e9
+alter @{source}[acmag] = 1
+ac {SWEEP}
+let forward = v(xdut.xbias.{BROKEN})
 let returned = v(xdut.xbias.{GATE})
-let injected = v(xdut.xbias.{BROKEN})
-write loop.raw returned injected
+alter @{source}[acmag] = 0
+alter @i.xdut.xbias.iloop[acmag] = 1
+ac {SWEEP}
+let through = -i({source})
+let forward = ac1.forward
+let returned = ac1.returned
+write loop.raw forward returned through
 .endc
 """
     plot = run(folder, "loop", body, circuit=False)
     frequency = plot.vector("frequency").real
-    return frequency, -plot.vector("v(returned)") / plot.vector("v(injected)")
+    gain = combined_gain(plot.vector("v(forward)"), plot.vector("v(returned)"),
+                         plot.vector("i(through)"))
+    return frequency, gain
 
 
 def phase_margin(frequency, gain):
-    """Crossover frequency and phase margin of a loop gain that falls through 1 once."""
+    """Crossover frequency and phase margin of a loop gain that falls through 1 once.
+
+    A negative feedback loop has a loop gain near 0 degrees well below its
+    poles. One whose phase at the lowest frequency lies beyond 90 degrees
+    either way is a positive loop or a wrong probe, and is refused.
+    """
     magnitude = np.abs(gain)
+    start = np.degrees(np.angle(gain[0]))
+    if abs(start) > 90.0:
+        raise SystemExit(f"loop gain has a phase of {start:.4g} deg at {frequency[0]:.4g} Hz, "
+                         "not that of a negative feedback loop")
     if magnitude[0] <= 1:
         raise SystemExit(f"loop gain {magnitude[0]:.4g} at {frequency[0]:.4g} Hz is not above 1")
     below = np.nonzero(magnitude < 1)[0]
@@ -99,10 +148,24 @@ def phase_margin(frequency, gain):
     return crossover, 180.0 + np.degrees(at_crossover)
 
 
-# The transient writes the vector made from a device current as i(mirror),
-# the operating point as mirror.
+def gain_at(frequency, gain, at):
+    """Loop gain magnitude in dB at AT, interpolated on a log scale."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise SystemExit(f"{at:.4g} Hz lies outside the sweep")
+    magnitude_db = 20.0 * np.log10(np.abs(gain))
+    return float(np.interp(np.log10(at), np.log10(frequency), magnitude_db))
+
+
+# A vector made from a current is written as i(NAME) by the transient and
+# the AC analysis, and as NAME by the operating point.
 def startup(folder):
-    """Time after PD falls for the ref3 mirror output to settle within the band."""
+    """Time after PD falls for the ref3 mirror output to settle within the band.
+
+    The band is centred on the current of the powered operating point, which
+    the RF and AC benches start from, and the run's last current is given
+    against it, so the operating point is shown to be the state that power-up
+    reaches.
+    """
     probe = "@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]"
     body = f"""{harness()}
 {PORTS}
@@ -132,20 +195,24 @@ write startup.raw mirror
     t = plot.vector("time").real
     mirror = plot.vector("i(mirror)").real
     level_db = 20.0 * np.log10(np.maximum(mirror, 1e-12) / powered)
-    return settle_time(t, level_db, RELEASE, 0.0, BAND_DB), powered
+    return settle_time(t, level_db, RELEASE, 0.0, BAND_DB), powered, mirror[-1] / powered - 1.0
 
 
 def main():
     folder = run_dir()
     frequency, gain = loop_gain(folder)
     crossover, margin = phase_margin(frequency, gain)
-    settle, powered = startup(folder)
+    settle, powered, final_error = startup(folder)
 
     figure("phase_margin_deg", margin)
     figure("crossover_mhz", crossover / 1e6)
     figure("dc_gain_db", 20.0 * np.log10(abs(gain[0])))
+    figure("dc_phase_deg", np.degrees(np.angle(gain[0])))
+    figure("gain_1mhz_db", gain_at(frequency, gain, PROBE_HZ))
     figure("startup_us", settle * 1e6)
+    figure("startup_final_error_pct", 100.0 * final_error)
     figure("mirror3_ma", powered * 1e3)
+    note(f"loop gain at {frequency[0]:.4g} Hz for dc_gain_db and dc_phase_deg")
     note(f"start-up band {BAND_DB} dB of the powered-on ref3 mirror current")
 
 

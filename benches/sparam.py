@@ -50,7 +50,7 @@ def touchstone_comments(network):
         f"Kit sections: {', '.join(kit_sections())}",
         f"Core ({CORE}) from its {core_view(environment('SIGNOFF_NETLIST'), CORE)}, "
         "other blocks from their schematics",
-        "Supply to VCC through 0.5 ohm of package, IREF sinking 200 uA, PD low",
+        "Supply to VCC through 0.5 ohm of package, 200 uA sourced into IREF by the host, PD low",
         f"{len(network.f)} points from {network.f[0] / 1e6:.7g} MHz to {network.f[-1] / 1e9:.7g} GHz",
         "Made by the sparam bench (benches/sparam.sp, post script benches/sparam.py)",
     ]

@@ -214,8 +214,14 @@ def row_view(row, spec, values):
     return next(iter(views))
 
 
+# Benches that count from the simulated netlist and run no simulation
+NETLIST_BENCHES = {"area"}
+
+
 def source(row, view):
     core = CORE_SOURCE[view]
+    if row.bench in NETLIST_BENCHES:
+        return "netlist"
     if row.bench != "model":
         return core
     name = row.figure.split(".", 1)[1]
@@ -253,6 +259,9 @@ def summarise(row, values):
         # A row with no limit reports a peak, so its worst is its largest value
         where, _ = worst(found, "max")
     value = found[where]
+    # Corners that give the same figure, such as the two fast corners held at
+    # 85 C, are named together
+    where = ", ".join(key for key, other in found.items() if other == value)
     # A row held at one condition, such as 85 C, has its typical value there
     held = [where for where in found if where.startswith("tt ") and "sample" not in where]
     typical = found.get("tt", found[held[0]] if len(held) == 1 else math.nan)

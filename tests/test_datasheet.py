@@ -93,6 +93,12 @@ def test_row_held_at_one_condition_has_its_typical_value_there():
     assert math.isnan(summarise(RIPPLE, {"ripple": samples}).typical)
 
 
+def test_corners_with_the_same_worst_figure_are_named_together():
+    found = {"tt temp=85": 0.55, "fast_cold temp=85": 1.91, "fast_hot temp=85": 1.91}
+    summary = summarise(RIPPLE, {"ripple": found})
+    assert (summary.worst, summary.where) == (1.91, "fast_cold temp=85, fast_hot temp=85")
+
+
 def test_row_without_values_fails():
     with pytest.raises(DatasheetError):
         summarise(GAIN, {"ripple": {"tt": 0.1}})
@@ -119,6 +125,13 @@ def test_source_follows_the_netlist_heading(tmp_path):
     values = {"gain": {"tt": 24.3, "slow_hot": 20.4}, "evm": {"tt": 3.1, "fast_cold vdd=1.08": 3.2}}
     assert source(GAIN, row_view(GAIN, tmp_path, values)) == "extracted core"
     assert source(EVM, row_view(EVM, tmp_path, values)) == "model, fitted to the schematic core"
+
+
+def test_area_is_counted_from_the_netlist(tmp_path):
+    area = Row(name="capacitor_area", figure="area.capacitor_area_mm2", unit="mm^2",
+               about="area", maximum=0.3)
+    runs(tmp_path, "area", {"tt": EXTRACTED})
+    assert source(area, row_view(area, tmp_path, {"capacitor_area": {"tt": 0.29}})) == "netlist"
 
 
 def test_unknown_model_figure_has_no_source():
