@@ -19,7 +19,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv views model sizing tables layout touchstone datasheet lvs-klayout picture bench test pytest signoff mismatch crossings ruggedness ripple-slow clean
+.PHONY: all venv views model sizing tables layout touchstone datasheet lvs-klayout picture bench test pytest signoff mismatch crossings ruggedness ripple-slow wakeup-short poweron clean
 
 all: views bench
 
@@ -143,6 +143,28 @@ ripple-slow: venv layout
 		--at vdd=1.08 --at ripple_period=1e-6 --out build/ripple-slow/signoff \
 		> build/ripple-slow/ripple-slow.log 2>&1; \
 	    status=$$?; cat build/ripple-slow/ripple-slow.log; exit $$status
+
+# The wakeup bench from the DC power-down state (pd_time=0) and after 2 us and
+# 10 us of power-down, outside CI, at slow_hot and slow_cold.
+wakeup-short: venv layout
+	mkdir -p build/wakeup-short
+	signoff sim $(CONFIG) wakeup --corner slow_hot,slow_cold --samples 0 -j 6 \
+		--at pd_time=0,2e-6,1e-5 --out build/wakeup-short/signoff \
+		> build/wakeup-short/wakeup-short.log 2>&1; \
+	    status=$$?; cat build/wakeup-short/wakeup-short.log; exit $$status
+
+# Supply ramps of 1 us and 10 us with PD low and with PD held high, the IREF
+# pin with VCC off, and the IP without its reference, outside CI. The log
+# keeps the figures that doc/power_on.rst records.
+poweron: venv layout
+	mkdir -p build/poweron
+	{ signoff sim benches/poweron.toml poweron --corner slow_cold,fast_hot --samples 0 -j 2 \
+		--out build/poweron/poweron && \
+	  signoff sim benches/poweron.toml vcc_off --corner slow_cold,slow_hot,fast_cold,fast_hot \
+		--samples 0 -j 8 --at vhost=1.32,1.2 --out build/poweron/vcc_off && \
+	  signoff sim benches/poweron.toml reference --corner fast_hot --samples 0 --at iref=0 \
+		--out build/poweron/reference; } > build/poweron/poweron.log 2>&1; \
+	    status=$$?; cat build/poweron/poweron.log; exit $$status
 
 # 3:1 VSWR at eight phases, 3 dB above P1dB, outside CI. Each corner's
 # command.log under build/ruggedness/signoff keeps the figures that

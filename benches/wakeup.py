@@ -1,11 +1,17 @@
 # ------------------------------------------------------------------------------
-# wakeup.py    wake-up settling from the DC power-down state
+# wakeup.py    wake-up settling after a long or short power-down
 # ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+from pathlib import Path
 
 import numpy as np
 
-from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, run_dir
+from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, note, run_dir
 from rapier.envelope import gain_envelope, settle_time
+from rapier.raw import read_plot
 from rapier.spice import harness, run
 
 PIN_DBM   = -45.0
@@ -20,6 +26,17 @@ AWAKE     = 1.1e-6
 # 0.2783822 us with a 10 ps step and reltol of 1e-4).
 MAX_STEP = 30e-12
 RELTOL   = 1e-3
+
+# Short power-down. A 2 us power-down settles later than the DC power-down
+# state at slow_hot and slow_cold, so it is the case that the bench runs
+# unless pd_time is set, and pd_time=0 selects the DC power-down state.
+PD_TIME     = 2e-6
+HOLD        = 2e-6
+CYCLE_STEP  = 2e-9
+SETTLED_DB  = 0.001
+CLAMP_V     = 1e-4
+HANDOVER_V  = 1e-3
+MIRROR      = "@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]"
 
 FIXTURE = """
 {harness}
@@ -36,36 +53,240 @@ write {name}.raw v(src) v(rfout)
 .endc
 """
 
+# The cycle runs twice to the end of the hold, once for the mirror current and
+# once more with every node, so that only the last nanoseconds of the second
+# run are written. It carries no tone, so it keeps the sign-off's gear and
+# reltol of 1e-4 at a 2 ns step.
+CYCLE = """
+{harness}
+vsup    sup   0     {{vdd}}
+vrf     src   0     0
+rsrc    src   rfin  50
+rload   rfout 0     50
+vpd     pdsrc 0     pwl({points})
+.control
+save {mirror}
+tran 1n {hold_end:.6e} 0 {step:.6e}
+let mirror = {mirror}
+write hold.raw mirror
+save all
+tran 1n {stop:.6e} {start:.6e} {step:.6e}
+write cycle.raw
+.endc
+"""
 
-def tone_run(folder, name, pd_source, stop):
+
+# ------------------------------------------------------------------------------
+# Power-down time
+# ------------------------------------------------------------------------------
+
+def header_parameter(name):
+    """The last .param NAME of the signoff header as a float, or None."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise SystemExit("SIGNOFF_HEADER is not set")
+    values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$",
+                        Path(header).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if not values:
+        return None
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise SystemExit(f"{name} {values[-1]} is not a number") from None
+
+
+def pd_time():
+    """Seconds of power-down before the timed release, None for the DC power-down state."""
+    seconds = header_parameter("pd_time")
+    if seconds is None:
+        return PD_TIME
+    if seconds == 0:
+        return None
+    if not (math.isfinite(seconds) and seconds > 0):
+        raise SystemExit(f"pd_time {seconds:g} is not a positive number of seconds")
+    return seconds
+
+
+def power_cycle(seconds):
+    """PWL points of PD over the cycle, and the times of its rise, hand-over and release.
+
+    PD is high from t = 0, falls at WAKE, stays low for HOLD and rises for
+    SECONDS. The release that is timed lies WAKE after the hand-over, where the
+    tone run takes over.
+    """
+    rise = WAKE + EDGE + HOLD
+    release = rise + seconds
+    handover = release - WAKE
+    points = [(0.0, "{vdd}"), (WAKE, "{vdd}"), (WAKE + EDGE, "0"), (rise, "0"),
+              (rise + EDGE, "{vdd}")]
+    if not (math.isfinite(release) and points[-1][0] < handover < release):
+        raise SystemExit(f"a power-down of {seconds:g} s puts the release outside the "
+                         f"cycle, it must last longer than {(WAKE + EDGE) * 1e9:g} ns")
+    return points, rise, handover, release
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {level}" for time, level in points)
+
+
+# ------------------------------------------------------------------------------
+# Hand-over of the slow nodes
+# ------------------------------------------------------------------------------
+
+def initial_solution(log):
+    """Node voltages of the first 'Initial Transient Solution' table of an ngspice log."""
+    lines = Path(log).read_text(errors="replace").splitlines()
+    try:
+        first = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise SystemExit(f"{log} holds no initial transient solution") from None
+    voltages = {}
+    for line in lines[first + 2:]:
+        fields = line.split()
+        if not fields:
+            if voltages:
+                break
+            continue
+        if fields[0] in ("Node", "----") or "#" in fields[0]:
+            continue
+        if len(fields) != 2:
+            break
+        voltages[fields[0].lower()] = float(fields[1])
+    if not voltages:
+        raise SystemExit(f"{log} lists no node in its initial transient solution")
+    return voltages
+
+
+def node_voltages(plot, index=-1):
+    """Voltage of every named node in PLOT at one point, internal device nodes left out."""
+    voltages = {}
+    for name in plot.names:
+        if name.startswith("v(") and "#" not in name:
+            voltages[name[2:-1].lower()] = float(plot.vector(name).real[index])
+    return voltages
+
+
+def slow_nodes(state, powered_down, tolerance=CLAMP_V):
+    """Nodes of STATE that lie further than TOLERANCE from the DC power-down point."""
+    missing = sorted(set(state) - set(powered_down))
+    if missing:
+        raise SystemExit(f"the DC power-down point lacks {', '.join(missing[:5])}")
+    return {node: value for node, value in state.items()
+            if abs(value - powered_down[node]) > tolerance}
+
+
+def handover_error(start, state):
+    """Largest difference between the tone run's first point and the cycle's last."""
+    common = set(start) & set(state)
+    if not common:
+        raise SystemExit("the tone run and the cycle share no node")
+    return max(abs(start[node] - state[node]) for node in common)
+
+
+def initial_conditions(nodes):
+    return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(nodes.items()))
+
+
+def cycle_run(folder, seconds):
+    """Run the cycle without carrier, return the nodes to hold and the cycle's last state."""
+    points, rise, handover, _ = power_cycle(seconds)
+    hold = Path(folder) / "hold.raw"
+    hold.unlink(missing_ok=True)
+    body = CYCLE.format(harness=harness(), points=pwl(points), mirror=MIRROR, hold_end=rise,
+                        stop=handover, start=handover - 5 * EDGE, step=CYCLE_STEP)
+    state = node_voltages(run(folder, "cycle", body))
+
+    # Mirror drift over the second half of the hold
+    plot = read_plot(hold)
+    t = plot.vector("time").real
+    mirror = plot.vector("i(mirror)").real
+    half = float(np.interp(rise - HOLD / 2, t, mirror))
+    if not (half > 0 and mirror[-1] > 0):
+        raise SystemExit(f"the ref3 mirror carries {mirror[-1]:.4g} A at the end of the hold")
+    drift = 20.0 * np.log10(mirror[-1] / half)
+    if abs(drift) > SETTLED_DB:
+        raise SystemExit(f"the ref3 mirror still moves {drift:.4g} dB over the last "
+                         f"{HOLD / 2 * 1e6:g} us of the hold")
+
+    powered_down = initial_solution(Path(folder) / "cycle.log")
+    return slow_nodes(state, powered_down), state, drift
+
+
+# ------------------------------------------------------------------------------
+# Tone runs
+# ------------------------------------------------------------------------------
+
+def tone_run(folder, name, pd_source, stop, carrier=CARRIER_HZ):
     emf = 2 * np.sqrt(2 * 50 * 10 ** ((PIN_DBM - 30) / 10))
-    body = FIXTURE.format(harness=harness(), reltol=RELTOL, emf=emf, carrier=CARRIER_HZ,
+    body = FIXTURE.format(harness=harness(), reltol=RELTOL, emf=emf, carrier=carrier,
                           pd=pd_source, step=MAX_STEP, stop=stop, name=name)
     plot = run(folder, name, body)
     return plot.vector("time").real, plot.vector("v(src)").real, plot.vector("v(rfout)").real
 
 
+# A check on the hand-over, at four to eight times its CPU time
+def direct_run(folder, seconds):
+    """The whole cycle in one tone run at the RF step, the tone starting WAKE before the release."""
+    points, _, handover, release = power_cycle(seconds)
+    points += [(release, "{vdd}"), (release + EDGE, "0")]
+    stop = release + AWAKE
+    pd = f"vpd     pdsrc 0     pwl({pwl(points)})"
+    t, source, output = tone_run(folder, "wakeup", pd, f"{stop:.6e}",
+                                 carrier=f"{CARRIER_HZ} {handover:.6e}")
+    t_mid, gain = gain_envelope(t, source, output, CARRIER_HZ, handover, stop)
+    return t_mid, gain, release
+
+
 def main():
     folder = run_dir()
+    seconds = pd_time()
+    direct = bool(header_parameter("pd_direct"))
+    if direct and seconds is None:
+        raise SystemExit("pd_direct needs a short power-down")
 
     # Reference gain, powered on throughout
     t, source, output = tone_run(folder, "reference", "vpd     pdsrc 0     0", REFERENCE[1])
     _, gain = gain_envelope(t, source, output, CARRIER_HZ, *REFERENCE)
     reference = float(np.mean(gain))
 
-    # PD high from the start, so the run begins at the DC power-down point
-    stop = WAKE + AWAKE
-    release = f"vpd     pdsrc 0     pwl(0 {{vdd}} {WAKE:.6e} {{vdd}} {WAKE + EDGE:.6e} 0)"
-    t, source, output = tone_run(folder, "wakeup", release, stop)
-    t_mid, gain = gain_envelope(t, source, output, CARRIER_HZ, 0.0, stop)
-    settle = settle_time(t_mid, gain, WAKE, reference)
-    asleep = (t_mid >= WAKE / 2) & (t_mid < WAKE)
+    # PD high from the start. After a short power-down the slow nodes are held
+    # at the cycle's last state for the operating point, so the run begins
+    # where the power-down left them.
+    if direct:
+        t_mid, gain, release = direct_run(folder, seconds)
+    else:
+        held = ""
+        if seconds is not None:
+            nodes, state, drift = cycle_run(folder, seconds)
+            held = "\n" + initial_conditions(nodes)
+        stop = WAKE + AWAKE
+        release = WAKE
+        pd = f"vpd     pdsrc 0     pwl(0 {{vdd}} {WAKE:.6e} {{vdd}} {WAKE + EDGE:.6e} 0)"
+        t, source, output = tone_run(folder, "wakeup", pd + held, stop)
+        t_mid, gain = gain_envelope(t, source, output, CARRIER_HZ, 0.0, stop)
+    settle = settle_time(t_mid, gain, release, reference)
+    asleep = (t_mid >= release - WAKE / 2) & (t_mid < release)
 
     # gain_envelope divides by the source EMF, 6 dB above the available input
     figure("settle_us", settle * 1e6)
     figure("reference_gain_db", reference + AVAILABLE_OFFSET_DB)
     figure("final_gain_error_db", gain[-1] - reference)
     figure("off_gain_db", float(np.mean(gain[asleep])) + AVAILABLE_OFFSET_DB)
+    figure("pd_time_us", 0.0 if seconds is None else seconds * 1e6)
+    if seconds is None:
+        note("from the DC power-down state")
+        return
+
+    if direct:
+        note("whole cycle in one tone run at the RF step")
+        return
+    error = handover_error(initial_solution(Path(folder) / "wakeup.log"), state)
+    if error > HANDOVER_V:
+        raise SystemExit(f"the tone run starts {error * 1e3:.4g} mV away from the cycle's "
+                         f"last state, more than {HANDOVER_V * 1e3:g} mV")
+    note(f"hand-over error {error * 1e3:.4g} mV, mirror drift {drift:.3g} dB over the "
+         f"last {HOLD / 2 * 1e6:g} us of the hold")
+    note(f"held at the hand-over: {', '.join(sorted(nodes)) or 'no node'}")
 
 
 if __name__ == "__main__":

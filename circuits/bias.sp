@@ -16,6 +16,19 @@ xmnasw  nfoot vcc   gnd   gnd  sg13_lv_nmos w=10u   l=0.13u ng=2  ad=3p    as=3p
 xmnb    gate  iref  sfoot gnd  sg13_lv_nmos w=620u  l=8u   ng=62  ad=186p  as=186p  pd=1252u  ps=1252u   ; 3.9 x IREF, trimmed for the replica currents
 xmnbsw  sfoot pdb   gnd   gnd  sg13_lv_nmos w=40u   l=0.13u ng=8  ad=12p   as=12p   pd=56u    ps=56u
 
+* pin clamp with VCC off
+* The host may source IREF before VCC is up, while the diode's footer is off.
+* The clamp then takes the current at 0.7 to 0.85 V, where the pin would
+* otherwise rise to the host's rail across the thin gates of xmna and xmnb.
+* Its gate follows the pin through a switch that VCC turns off, and the
+* resistor then grounds it. The switch is the clamp's only gate on VCC and is
+* kept minimal, since gate tunnelling from VCC counts in the power-down current
+* (a 10 um PMOS clamp there added 88 pA at fast_hot and 85 C). Its n-well is
+* on the pin, because a well on VCC would forward-bias its source.
+xmclamp iref  clamp gnd   gnd  sg13_lv_nmos w=2.6u  l=0.13u ng=1  ad=0.8p  as=0.8p  pd=5.8u   ps=5.8u
+xmclsw  clamp vcc   iref  iref sg13_lv_pmos w=0.15u l=0.13u ng=1  ad=0.07p as=0.07p pd=1.2u   ps=1.2u
+xrclamp clamp gnd   gnd        rhigh w=0.5u l=200u
+
 * start-up: pulls the gate line down while the held node is low
 xmstart gate  held  kick  vcc  sg13_lv_pmos w=20u   l=1u   ng=2   ad=6p    as=6p    pd=28u    ps=28u
 xmstsw  kick  pdb   gnd   gnd  sg13_lv_nmos w=10u   l=0.13u ng=2  ad=3p    as=3p    pd=14u    ps=14u
