@@ -373,7 +373,8 @@ In the ripple trough at slow_cold the mirror outputs keep 0.125 V of Vsd and
 0.152 V on the high half, where gds/Id is about 1 /V, so each 27 mV step at
 the die moves the ref3 output by 2.8 % (own transient of the bias bench with
 the 20 MHz square ripple and no carrier, schematic). The loop crosses over
-near 6 MHz and corrects only part of it within a half period. The ripple row
+near 3.4 MHz at slow_cold and corrects only part of it within a half period
+(the loop bench then read 6 MHz, a figure of another loop, section 30). The ripple row
 read 0.1617945 dB at slow_cold with ref bypasses of 500 and 750 pF (a whole
 sign-off run) against 0.115 dB with the MIM banks and 2 pF on IREF. With ideal current sources in place of the mirror outputs it
 reads 0.058 dB, so the bias sets the rest. Three further attempts, each run

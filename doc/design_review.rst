@@ -553,8 +553,8 @@ placement (S9) are not covered yet.
      - The bypasses made the 1 to 3 MHz supply transfer about 1.3 times
        the DC one, and only 20 MHz was tested.
      - serious
-     - The loop crosses over at 4.7 to 6.1 MHz and holds the current from DC.
-       The ripple bench now takes its ripple period from the run.
+     - The loop crosses over at 3.2 to 3.8 MHz and holds the current from
+       DC. The ripple bench now takes its ripple period from the run.
      - `make ripple-slow` (1 MHz square ripple at slow_cold and at
        fast_cold on 1.08 V), recorded in README section 4.
    * - S3
@@ -625,8 +625,8 @@ placement (S9) are not covered yet.
      - A loop whose second pole is the IREF pin is too slow.
      - serious
      - The pin is outside the loop. The loop's only high-impedance node is
-       the gate line, and its phase margin is 65.6 degrees or more with
-       10 pF and with nothing on IREF.
+       the gate line, and its phase margin is 80.9 degrees or more with
+       10 pF and with nothing on IREF, measured on the gate line (U1).
      - loop bench, rows loop_phase_margin and loop_phase_margin_no_host.
    * - S15
      - Power-down current grows with the mirror.
@@ -653,16 +653,20 @@ table below lists the findings.
      - Fix
      - Covered by
    * - T1
-     - The loop has about 11 dB of DC gain and crosses over near 6 MHz, so
-       for 100 to 150 ns after a rail edge the mirror acts unheld. With a
+     - The loop bench read about 11 dB of DC gain and a crossover near
+       6 MHz, so for 100 to 150 ns after a rail edge the mirror seemed
+       unheld. With a
        2 MHz square ripple at fast_cold on the 1.08 V supply the ripple
        bench read 0.2211 dB (0.1747 dB at 20 MHz), with the ref bypasses
        then at 500 and 750 pF. Own decks without carrier gave 3.9 % of
        stage-3 current peak to peak at 2 MHz and 200 kHz against 2.4 % at
        20 MHz.
      - serious
-     - Not fixed. The cause of the low loop gain (a hand estimate gives
-       about 58) is not found. Listed in signoff/pending (ripple_slow_rate).
+     - Not fixed. Those figures were of another loop (U1). Cut on the gate
+       line, the loop has 31.3 to 32.3 dB at DC, near the hand estimate,
+       and 10.1 to 11.5 dB at 1 MHz, where twice the reference device's gm
+       meets the gate bypass whatever the DC gain. The slow-rate ripple is
+       listed in signoff/pending (ripple_slow_rate) with that cause.
      - `make ripple-slow` (1 MHz), README section 4.
    * - T2
      - QR0 and Qsense were single emitters, so the kit's 10 % area
