@@ -117,9 +117,9 @@ bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # 100 fixed-seed mismatch samples of the bias bench, outside CI
-mismatch: venv
-	signoff sim $(CONFIG) bias --corner tt --samples 100
-	signoff sim $(CONFIG) bias --corner fast_hot --samples 100
+mismatch: venv layout
+	signoff sim $(CONFIG) bias --corner tt --samples 100 -j 3 --out build/mismatch/tt
+	signoff sim $(CONFIG) bias --corner fast_hot --samples 100 -j 3 --out build/mismatch/fast_hot
 
 # Shortest bench of each block at the crossings of the specification ranges,
 # outside CI. Each log keeps the figures that doc/crossings.rst records.
@@ -161,7 +161,7 @@ poweron: venv layout
 	{ signoff sim benches/poweron.toml poweron --corner slow_cold,fast_hot --samples 0 -j 2 \
 		--out build/poweron/poweron && \
 	  signoff sim benches/poweron.toml vcc_off --corner slow_cold,slow_hot,fast_cold,fast_hot \
-		--samples 0 -j 8 --at vhost=1.32,1.2 --out build/poweron/vcc_off && \
+		--samples 0 -j 8 --at vhost=1.32,1.2 --at iref=200u,220u --out build/poweron/vcc_off && \
 	  signoff sim benches/poweron.toml reference --corner fast_hot --samples 0 --at iref=0 \
 		--out build/poweron/reference; } > build/poweron/poweron.log 2>&1; \
 	    status=$$?; cat build/poweron/poweron.log; exit $$status

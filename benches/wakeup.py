@@ -27,9 +27,10 @@ AWAKE     = 1.1e-6
 MAX_STEP = 30e-12
 RELTOL   = 1e-3
 
-# Short power-down. A 2 us power-down settles later than the DC power-down
-# state at slow_hot and slow_cold, so it is the case that the bench runs
-# unless pd_time is set, and pd_time=0 selects the DC power-down state.
+# Short power-down. A 2 us power-down settles a few ns later than the DC
+# power-down state at slow_hot and slow_cold, while a long power-down once
+# hid behind a short one, so the bench runs both unless pd_time picks one
+# (0 for the DC power-down state) and judges the slower.
 PD_TIME     = 2e-6
 HOLD        = 2e-6
 CYCLE_STEP  = 2e-9
@@ -95,16 +96,16 @@ def header_parameter(name):
         raise SystemExit(f"{name} {values[-1]} is not a number") from None
 
 
-def pd_time():
-    """Seconds of power-down before the timed release, None for the DC power-down state."""
+def pd_times():
+    """Power-down times to run, in seconds, None for the DC power-down state."""
     seconds = header_parameter("pd_time")
     if seconds is None:
-        return PD_TIME
+        return [None, PD_TIME]
     if seconds == 0:
-        return None
+        return [None]
     if not (math.isfinite(seconds) and seconds > 0):
         raise SystemExit(f"pd_time {seconds:g} is not a positive number of seconds")
-    return seconds
+    return [seconds]
 
 
 def power_cycle(seconds):
@@ -237,23 +238,16 @@ def direct_run(folder, seconds):
     return t_mid, gain, release
 
 
-def main():
-    folder = run_dir()
-    seconds = pd_time()
-    direct = bool(header_parameter("pd_direct"))
-    if direct and seconds is None:
-        raise SystemExit("pd_direct needs a short power-down")
-
-    # Reference gain, powered on throughout
-    t, source, output = tone_run(folder, "reference", "vpd     pdsrc 0     0", REFERENCE[1])
-    _, gain = gain_envelope(t, source, output, CARRIER_HZ, *REFERENCE)
-    reference = float(np.mean(gain))
+def wake(folder, seconds, reference, direct, name):
+    """Settling time, final gain error and gain while off, after one power-down."""
+    notes = []
 
     # PD high from the start. After a short power-down the slow nodes are held
     # at the cycle's last state for the operating point, so the run begins
     # where the power-down left them.
     if direct:
         t_mid, gain, release = direct_run(folder, seconds)
+        notes.append("whole cycle in one tone run at the RF step")
     else:
         held = ""
         if seconds is not None:
@@ -262,31 +256,57 @@ def main():
         stop = WAKE + AWAKE
         release = WAKE
         pd = f"vpd     pdsrc 0     pwl(0 {{vdd}} {WAKE:.6e} {{vdd}} {WAKE + EDGE:.6e} 0)"
-        t, source, output = tone_run(folder, "wakeup", pd + held, stop)
+        t, source, output = tone_run(folder, name, pd + held, stop)
         t_mid, gain = gain_envelope(t, source, output, CARRIER_HZ, 0.0, stop)
+        if seconds is None:
+            notes.append(f"{name}: from the DC power-down state")
+        else:
+            error = handover_error(initial_solution(Path(folder) / f"{name}.log"), state)
+            if error > HANDOVER_V:
+                raise SystemExit(f"the tone run starts {error * 1e3:.4g} mV away from the "
+                                 f"cycle's last state, more than {HANDOVER_V * 1e3:g} mV")
+            notes.append(f"{name}: hand-over error {error * 1e3:.4g} mV, mirror drift "
+                         f"{drift:.3g} dB over the last {HOLD / 2 * 1e6:g} us of the hold")
+            notes.append(f"{name}: held at the hand-over: {', '.join(sorted(nodes)) or 'no node'}")
     settle = settle_time(t_mid, gain, release, reference)
     asleep = (t_mid >= release - WAKE / 2) & (t_mid < release)
+    return settle, gain[-1] - reference, float(np.mean(gain[asleep])), notes
+
+
+def main():
+    folder = run_dir()
+    cases = pd_times()
+    direct = bool(header_parameter("pd_direct"))
+    if direct and (len(cases) != 1 or cases[0] is None):
+        raise SystemExit("pd_direct needs one short power-down")
+
+    # Reference gain, powered on throughout
+    t, source, output = tone_run(folder, "reference", "vpd     pdsrc 0     0", REFERENCE[1])
+    _, gain = gain_envelope(t, source, output, CARRIER_HZ, *REFERENCE)
+    reference = float(np.mean(gain))
+
+    # The last case writes wakeup.raw, which the datasheet plots
+    results = {}
+    for index, seconds in enumerate(cases):
+        name = "wakeup" if index == len(cases) - 1 else "wakeup_dc"
+        results[seconds] = wake(folder, seconds, reference, direct, name)
+    worst = max(results, key=lambda seconds: results[seconds][0])
+    settle, final_error, off_gain, _ = results[worst]
 
     # gain_envelope divides by the source EMF, 6 dB above the available input
     figure("settle_us", settle * 1e6)
     figure("reference_gain_db", reference + AVAILABLE_OFFSET_DB)
-    figure("final_gain_error_db", gain[-1] - reference)
-    figure("off_gain_db", float(np.mean(gain[asleep])) + AVAILABLE_OFFSET_DB)
-    figure("pd_time_us", 0.0 if seconds is None else seconds * 1e6)
-    if seconds is None:
-        note("from the DC power-down state")
-        return
-
-    if direct:
-        note("whole cycle in one tone run at the RF step")
-        return
-    error = handover_error(initial_solution(Path(folder) / "wakeup.log"), state)
-    if error > HANDOVER_V:
-        raise SystemExit(f"the tone run starts {error * 1e3:.4g} mV away from the cycle's "
-                         f"last state, more than {HANDOVER_V * 1e3:g} mV")
-    note(f"hand-over error {error * 1e3:.4g} mV, mirror drift {drift:.3g} dB over the "
-         f"last {HOLD / 2 * 1e6:g} us of the hold")
-    note(f"held at the hand-over: {', '.join(sorted(nodes)) or 'no node'}")
+    figure("final_gain_error_db", final_error)
+    figure("off_gain_db", off_gain + AVAILABLE_OFFSET_DB)
+    figure("pd_time_us", 0.0 if cases[-1] is None else cases[-1] * 1e6)
+    if len(cases) > 1:
+        figure("settle_dc_us", results[None][0] * 1e6)
+        figure("settle_short_us", results[PD_TIME][0] * 1e6)
+        note(f"settle_us is the slower of the DC power-down state and {PD_TIME * 1e6:g} us "
+             "of power-down")
+    for seconds in cases:
+        for line in results[seconds][3]:
+            note(line)
 
 
 if __name__ == "__main__":

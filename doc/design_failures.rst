@@ -388,8 +388,8 @@ figure between 0.134 and 0.176 dB:
   push doubled), 0.135 to 0.176 dB.
 
 The ref bypasses were made 750 pF and 1.1 nF, the largest that the area
-limit leaves room for, and the sign-off run reads 0.1372188 dB at slow_cold
-and 0.1460768 dB at fast_cold on 1.08 V. The row holds with 0.063 dB of margin,
+limit leaves room for, and the sign-off run reads 0.1372191 dB at slow_cold
+and 0.1460778 dB at fast_cold on 1.08 V. The row holds with 0.063 dB of margin,
 and the margin that the MIM banks gave at slow_cold is listed as open in
 signoff/pending (ripple_margin).
 
@@ -397,9 +397,14 @@ signoff/pending (ripple_margin).
 ======================================
 
 The nodes between a switch and a device that is off (the start-up path and
-the sink's footer) have no DC path in some stepping states, and the
-operating point failed at tt, slow_hot and fast_hot. The sign-off
-configurations set rshunt=1e14, which gives every node 1e-14 S to ground.
+the sink's footer) seemed to have no DC path in some stepping states, and
+the operating point failed at tt, slow_hot and fast_hot. The sign-off
+configurations then set rshunt=1e14, which gives every node 1e-14 S to
+ground. The failing device was in fact xqr01 of the held loop (section 31).
+Once the bias bench started from the DC power-down state, a whole
+`signoff run signoff/rapier.toml` and `signoff run
+signoff/output_stage.toml` without rshunt ended in SIGNOFF PASS, and
+rshunt was removed from both configurations.
 
 29 Absolute bias current through single emitters
 ================================================
@@ -411,3 +416,72 @@ bench with ten samples on a copy). Each is now four emitters at 0.1 mA with
 60 um of rsil apiece, which gives 51.1 to 58.2 mW, one sigma 2.01 mW. The
 larger emitter drop also holds the held node near ref3 at the lower current
 density.
+
+30 Loop gain measured around another loop
+=========================================
+
+The first loop bench broke the held mirror at the gate of xmp0 alone. The
+gate line still drove xmp2 and xmp3, whose current returns through the
+supply, the 0.5 ohm package and the header node, which is xmp0's source
+(v(head)/v(gate) is 0.30). That second loop is positive, and the bench read
+a loop gain of -3.07 to -3.62 at 1 kHz, a phase of -180 degrees. Its 9.7 to
+11.2 dB of DC gain, 4.7 to 6.1 MHz of crossover and 65.6 to 69.8 degrees of
+phase margin were taken as the loop's, and the slow-rate ripple was blamed
+on the low DC gain. The bench now cuts the gate line between its drivers
+and every gate it drives, combines a voltage and a current injection there,
+and refuses a loop gain whose phase at the lowest frequency lies beyond
+90 degrees either way. The loop has 31.3 to 32.3 dB at DC, crosses over at
+3.2 to 3.8 MHz and keeps 80.9 to 84.0 degrees of phase margin at the five
+corners (`signoff sim signoff/rapier.toml loop`, schematic bias, extracted
+core).
+
+31 Operating point of mismatch samples
+======================================
+
+Samples 34 and 50 of the 100-sample run at fast_hot stopped at the powered
+operating point (timestep too small at xqr01 after gmin and source
+stepping). Source stepping passes states where the current-fed IREF pin
+sits volts above the rails, and which samples failed moved with rshunt and
+with the model of the host source. The bias bench now starts at the DC
+power-down point, where the loop is off, and wakes at 20 ns as the chip
+does. Its figures at the end of the 3 us run agree with those of the
+powered operating point to five digits at tt, slow_cold and fast_hot
+without mismatch, and every one of 100 samples at tt and at fast_hot gives
+a figure without rshunt (`make mismatch`, doc/mismatch.rst).
+
+32 IREF pin with VCC off
+========================
+
+The footer of the IREF diode has its gate on VCC, so with VCC at 0 V the pin
+had no path to ground. A host reference that came up first drove the pin to
+the host source's compliance across the thin gates of xmna and xmnb (8.2 V
+at slow_cold with an ideal source, 1.309 V from a host rail of 1.32 V with
+the harness's source of limited compliance). An NMOS clamp from the pin to
+ground now takes the current while VCC is off, its gate tied to the pin
+through a minimum PMOS switch whose gate is on VCC, and an rhigh resistor
+holds the clamp off once VCC is up. The pin then sits at 0.695 to 0.833 V.
+A 10 um PMOS clamp with its gate on VCC did the same but put 88 pA of gate
+current on VCC in power-down, and a thick-oxide PMOS clamped at 1.07 V at
+slow_cold. The records are in rapier-driver power-on and reference input,
+sections 1 and 5.
+
+33 Stage-3 current on a supply ramp with PD low
+===============================================
+
+With VCC ramped from 0 V in 1 us and PD low, stage 3 reached 2.31 times its
+final current at slow_cold and 2.63 times at fast_hot (124.8 mA of supply),
+and 1.49 and 1.36 times with a 10 us ramp. Below about 0.9 V the loop cannot
+hold the gate line: the sink pulls it towards ground, xmp0 goes into triode,
+Qsense saturates and the outputs are fully on. Two supply detectors were
+tried, each a PMOS with its gate on IREF against a small IREF mirror, lifting
+the gate line while the supply is low. The first bounded slow_cold to
+1.01 and 1.09 times but left fast_hot at 1.55 times, because it tripped at
+the pin voltage plus a PMOS threshold, about 0.75 V at fast_hot, while the
+loop takes over only near 0.9 V. The second, stronger, bounded fast_hot but
+never released slow_cold at 1.08 V. The detector's threshold spreads from
+0.75 to 1.0 V over the corners, opposite to the loop's own need, so neither
+was kept. Each attempt ran on an edited copy of circuits/bias.sp through
+the poweron bench (schematic bias, extracted core). The datasheet requires
+PD high until VCC is within its range, and
+with PD released after the ramp the stage-3 current rises to its final value
+without overshoot at both corners.

@@ -563,7 +563,7 @@ placement (S9) are not covered yet.
      - serious
      - The host sources IREF into an NMOS diode to ground, so the host
        capacitance needs no charge on a rail step. Every bench carries
-       10 pF. The ripple row reads 0.1460768 dB there.
+       10 pF. The ripple row reads 0.1460778 dB there.
      - ripple bench, rows ripple_am and ripple_am_low_supply.
    * - S4
      - The gate line needs a low impedance at the ripple edges, not only
@@ -633,7 +633,7 @@ placement (S9) are not covered yet.
      - minor
      - The mirror keeps its size, and the gate line is lifted to VCC in
        power-down, so the outputs and the header are both off. The stretch
-       row reads 1.914643 uA at 85 C (3.288 uA before).
+       row reads 1.914646 uA at 85 C (3.288 uA before).
      - powerdown bench.
 
 10 Review of the held mirror
@@ -695,3 +695,113 @@ table below lists the findings.
      - The README and the datasheet state the sourced reference, the pin
        voltage above ground and the compliance row.
      - bias bench (iref_pin_v, iref_headroom_v), row iref_compliance.
+
+11 Review of the held mirror as built
+=====================================
+
+The held mirror as built was read as a designer, an integrator and an
+auditor would read it, with runs on copies. The table below lists the
+findings that concern the loop's verification, the states that no bench ran
+and the texts that had gone stale. The ripple findings (U2, U7) and those of
+the datasheet and the package (U6, U9) are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The loop bench cut only the gate of xmp0, so the outputs' current
+       closed a second, positive loop through the package and the header
+       node, which is xmp0's source. It read a loop gain of -3.07 to -3.62
+       at 1 kHz (phase -180 degrees), and its 9.7 to 11.2 dB, 4.7 to
+       6.1 MHz and 65.6 to 69.8 degrees were not the loop's.
+     - serious
+     - The bench cuts the gate line between its drivers (push, sink,
+       bypass, lift, start-up) and the gates of xmp0, xmp2 and xmp3, and
+       combines a voltage and a current injection there (Middlebrook). It
+       prints the DC gain, the phase at 1 kHz, the crossover, the phase
+       margin and the gain at 1 MHz. phase_margin() refuses a loop gain
+       whose phase at the lowest frequency lies beyond 90 degrees either
+       way.
+     - loop bench at every corner, rows loop_phase_margin and
+       loop_phase_margin_no_host; tests/test_loop.py (an inverted loop
+       fails, a two-pole loop gives its known margin, the double injection
+       recovers a known loop gain).
+   * - U3
+     - Samples 34 and 50 of 100 at fast_hot stopped at the powered
+       operating point of the bias bench, while both woke normally from
+       power-down.
+     - serious
+     - The bias bench starts at the DC power-down point and wakes at
+       20 ns, and every sample gives a figure. The RF and AC benches run
+       without mismatch from the powered operating point, and the loop
+       bench shows at every corner that a transient from the DC power-down
+       state ends at that point (startup_final_error_pct). rshunt is
+       removed from both configurations.
+     - bias bench, row mirror_ratio; `make mismatch` (100 samples at tt
+       and fast_hot), recorded in doc/mismatch.rst; loop bench.
+   * - U4
+     - With VCC at 0 V the IREF diode's footer was off, so a host
+       reference that came up first drove the pin to the host's compliance
+       across thin gates.
+     - serious
+     - An NMOS clamp, switched by a minimum PMOS with its gate on VCC,
+       holds the pin at 0.695 to 0.833 V while VCC is off and is off once
+       VCC is up. The harness's host source has a compliance 0.2 V below
+       the host rail. The datasheet gives the IREF rating and the supply
+       sequencing.
+     - vcc_off bench of `make poweron` at four corners and two host rails,
+       recorded in rapier-driver power-on and reference input, section 5.
+   * - U5
+     - A supply ramp with PD low drove stage 3 to 2.31 times its final
+       current at slow_cold and 2.63 times at fast_hot (1 us ramp).
+     - serious
+     - Two supply detectors failed to bound it over the corners (design
+       failures section 33). The datasheet requires PD high until VCC is
+       within its range. Released after the ramp, the stage-3 current
+       rises without overshoot and settles within 0.42 us.
+     - poweron bench of `make poweron` at slow_cold and fast_hot,
+       recorded in rapier-driver power-on and reference input, section 4.
+   * - U8
+     - Wake-up was benched only from the DC power-down state.
+     - minor
+     - The wakeup bench reaches the powered state from power-down, powers
+       down for 2 us without carrier and hands the slow nodes over to the
+       tone run. After 2 us the IP settles 1.2 ns later at slow_hot and
+       2.9 ns later at slow_cold than from the DC power-down state, so the
+       bench runs both cases in CI and judges the slower (the DC case
+       stays, for F2).
+     - wakeup bench at every corner, row wakeup; `make wakeup-short`,
+       recorded in rapier-driver wake-up after a short power-down.
+   * - U10
+     - Stale texts: the Touchstone header, QR0 as one emitter, the area
+       row's source, the power-down worst corner, the ruggedness rating
+       of the earlier bias, and bench times from a loaded machine.
+     - minor
+     - Each text is mended. The datasheet names tied worst corners
+       together and gives the area row's source as the netlist. The bench
+       times come from an idle machine.
+     - tests/test_datasheet.py (tied corners, netlist source); README,
+       datasheet and doc/bench_times.rst.
+   * - U11
+     - The datasheet did not state the IREF accuracy that the rows need,
+       the reference's state in power-down or the IP without reference.
+     - minor
+     - The datasheet gives S21 and the supply current at 180, 200 and
+       220 uA, that the reference keeps flowing in power-down unless the
+       host stops it, and that without reference the IP draws 2.0 mA at
+       fast_hot.
+     - sparam and bias benches with `--at iref=180u,200u,220u`; reference
+       bench of `make poweron`.
+   * - U12
+     - The bias bench counted the gate current of the ref3 bypass
+       (24.5 uA at fast_hot) as replica current.
+     - minor
+     - The bypass's gate current is taken out of the replica current and
+       printed apart.
+     - bias bench (replica3_ma, ref3_cap_ua).

@@ -35,25 +35,27 @@ the same runs.
 =========
 
 The table below gives the ratio errors (magnitude) and the quiescent power
-over the samples, from the runs above on the circuit as it is now (run with
--j 3 and run folders of their own, which changes no figure). The held
-mirror changed the netlist, so these samples are new draws.
+over the samples, from `make mismatch` on the circuit as it is now, which
+runs the two commands above with -j 3 and run folders of their own
+(build/mismatch). The bias bench starts each sample at the DC power-down
+point and wakes it at 20 ns, and the replica current excludes the gate
+current of the ref3 bypass. The mean is that of the magnitudes.
 
 ========= ======= ========== ========== ========== ========== ==================
 Corner    Samples Stage 3    Stage 3    Driver     Driver     Quiescent power
                   mean       worst      mean       worst
 ========= ======= ========== ========== ========== ========== ==================
-tt        100     1.80 %     6.570965 % 2.34 %     6.56124 %  51.14 to 58.30 mW
-fast_hot  98      1.81 %     7.38051 %  2.57 %     7.742730 % 57.35 to 65.84 mW
+tt        100     1.77 %     7.431637 % 2.16 %     5.852743 % 52.18 to 58.52 mW
+fast_hot  100     1.48 %     6.103667 % 2.46 %     7.081807 % 58.57 to 66.15 mW
 ========= ======= ========== ========== ========== ========== ==================
 
-The worst of 100 samples at tt is 6.570965 % (sample 48), and of the 98
-samples that ran at fast_hot 7.742730 %, both under the 10 % limit. Samples
-34 and 50 at fast_hot stopped at the operating point (timestep too small
-after gmin and source stepping), so they give no figure. That failure is
-listed in signoff/pending. The quiescent power spreads with one sigma of
-1.33 mW at tt, where the limit applies, so no sample comes near 65 mW. The
-ten samples of the sign-off run reach 4.901 % at tt.
+The worst of 100 samples at tt is 7.431637 % (sample 41), and at fast_hot
+7.081807 % (sample 76), both under the 10 % limit. Every sample gives a
+figure. Started from the powered operating point instead, samples 34 and 50
+of an earlier draw at fast_hot stopped there (design failures section 31).
+The quiescent power spreads with one sigma of 1.29 mW at tt, where the
+limit applies, so no sample comes near 65 mW. The ten samples of the
+sign-off run reach 5.674949 % at tt.
 
 3 Design
 ========

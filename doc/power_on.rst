@@ -70,9 +70,8 @@ from their schematics, in ngspice through `signoff sim` with `--samples 0`.
 ====================
 
 The table below gives S21 at 2.45 GHz and the supply current at tt against
-the reference, from `signoff sim signoff/rapier.toml sparam --corner tt
---samples 0 --at iref=180u,200u,220u` and the same command with the bias
-bench.
+the reference, from `signoff sim signoff/rapier.toml sparam bias --corner tt
+--samples 0 -j 6 --at iref=180u,200u,220u`.
 
 ========= ============ ==============
 IREF      S21          Supply current
@@ -90,16 +89,16 @@ and the supply current by 9.6 %.
 
 The table below gives the four supply ramps at slow_cold and fast_hot, from
 `make poweron`, which runs `signoff sim benches/poweron.toml poweron --corner
-slow_cold,fast_hot --samples 0 -j 2`. The peak is that of the stage-3
+slow_cold,fast_hot --samples 0 -j 2` among the runs of sections 5 and 6. The peak is that of the stage-3
 collector current over its final value.
 
 ========= ====== ======== ============ ============ ============ ==============
 Corner    Ramp   PD       Stage-3 peak Peak supply  Final supply Settling (1 %)
 ========= ====== ======== ============ ============ ============ ==============
-slow_cold 1 us   low      2.301137     104.1187 mA  44.89012 mA  0.305801 us
-slow_cold 10 us  low      1.485995     67.47702 mA  44.89012 mA  -0.217246 us
-slow_cold 1 us   released 1.000000     44.89012 mA  44.89012 mA  0.415474 us
-slow_cold 10 us  released 1.000000     44.89012 mA  44.89012 mA  0.415570 us
+slow_cold 1 us   low      2.311002     104.5721 mA  44.89012 mA  0.310458 us
+slow_cold 10 us  low      1.485995     67.47702 mA  44.89012 mA  -0.217245 us
+slow_cold 1 us   released 1.000000     44.89012 mA  44.89012 mA  0.415485 us
+slow_cold 10 us  released 1.000000     44.89012 mA  44.89012 mA  0.415580 us
 fast_hot  1 us   low      2.633909     124.7925 mA  47.25157 mA  0.062623 us
 fast_hot  10 us  low      1.358104     65.06888 mA  47.25157 mA  -0.599330 us
 fast_hot  1 us   released 1.000000     47.25157 mA  47.25157 mA  0.410002 us
@@ -115,27 +114,28 @@ final current at fast_hot, and the supply current to 124.8 mA.
 =======================
 
 The table below gives the IREF pin with VCC at 0 V and the host's 200 uA
-applied from a rail of 1.32 V and of 1.2 V, from `signoff sim
-benches/poweron.toml vcc_off --corner slow_cold,fast_hot,fast_cold,slow_hot
---samples 0 -j 2 --at vhost=1.32,1.2`. The clamp holds the pin well below
-either rail, so the host current is the same from both, and the 0.7 to
-0.83 uA that the pin lacks flows in the 1 Mohm of the harness.
+and 220 uA applied from a rail of 1.32 V and of 1.2 V, from `signoff sim
+benches/poweron.toml vcc_off --corner slow_cold,slow_hot,fast_cold,fast_hot
+--samples 0 -j 8 --at vhost=1.32,1.2 --at iref=200u,220u`, run by `make
+poweron`. The clamp holds the pin well below either rail, so the pin and its
+current are the same from both rails, and the 0.7 to 0.85 uA that the pin
+lacks flows in the 1 Mohm of the harness.
 
-========= =========== ===========
-Corner    IREF pin    Pin current
-========= =========== ===========
-slow_cold 0.8331899 V 199.1668 uA
-slow_hot  0.8130649 V 199.1868 uA
-fast_cold 0.7229213 V 199.2771 uA
-fast_hot  0.6949873 V 199.3049 uA
-========= =========== ===========
+========= ============== ============== ==============
+Corner    Pin at 200 uA  Pin current    Pin at 220 uA
+========= ============== ============== ==============
+slow_cold 0.8331899 V    199.1668 uA    0.8473605 V
+slow_hot  0.8130649 V    199.1868 uA    0.8292223 V
+fast_cold 0.7229213 V    199.2771 uA    0.7365622 V
+fast_hot  0.6949873 V    199.3049 uA    0.7102970 V
+========= ============== ============== ==============
 
 6 Reference absent
 ==================
 
 The table below gives the IP at fast_hot with no reference (iref = 0), after
 a wake-up from power-down, from `signoff sim benches/poweron.toml reference
---corner fast_hot --samples 0 --at iref=0`. The collector current drifts by
+--corner fast_hot --samples 0 --at iref=0`, run by `make poweron`. The collector current drifts by
 less than 0.0001 % over the last 10 us of the run.
 
 ================================= ===========

@@ -261,7 +261,8 @@ def summarise(row, values):
     value = found[where]
     # Corners that give the same figure, such as the two fast corners held at
     # 85 C, are named together
-    where = ", ".join(key for key, other in found.items() if other == value)
+    tied = [key for key, other in found.items() if other == value]
+    where = "every corner" if len(tied) == len(found) > 2 else ", ".join(tied)
     # A row held at one condition, such as 85 C, has its typical value there
     held = [where for where in found if where.startswith("tt ") and "sample" not in where]
     typical = found.get("tt", found[held[0]] if len(held) == 1 else math.nan)
@@ -426,7 +427,11 @@ def plot_wakeup(spec, corner, path, frequency=2.45e9):
     axis.set_ylim(-3, 1)
     axis.set_xlabel("Time (us), PD released at 0.02 us")
     axis.set_ylabel("Gain from final (dB)")
-    axis.set_title(f"Wake-up from the DC power-down state at {corner}", fontsize=9)
+    pd_time = read_figures(Path(spec) / "wakeup" / corner).get("pd_time_us")
+    if pd_time is None:
+        raise DatasheetError(f"the wakeup run at {corner} printed no pd_time_us")
+    case = f"after {pd_time:g} us of power-down" if pd_time > 0 else "from the DC power-down state"
+    axis.set_title(f"Wake-up {case} at {corner}", fontsize=9)
     axis.grid(True, alpha=0.3)
     _save(plt, figure, path)
 

@@ -99,6 +99,11 @@ def test_corners_with_the_same_worst_figure_are_named_together():
     assert (summary.worst, summary.where) == (1.91, "fast_cold temp=85, fast_hot temp=85")
 
 
+def test_a_figure_the_same_at_every_corner_is_named_once():
+    found = {"tt": 0.29, "slow_hot": 0.29, "fast_cold": 0.29}
+    assert summarise(RIPPLE, {"ripple": found}).where == "every corner"
+
+
 def test_row_without_values_fails():
     with pytest.raises(DatasheetError):
         summarise(GAIN, {"ripple": {"tt": 0.1}})

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from benches.wakeup import (EDGE, HOLD, WAKE, handover_error, initial_conditions,
-                            initial_solution, node_voltages, power_cycle, pd_time,
+                            initial_solution, node_voltages, power_cycle, pd_times,
                             slow_nodes)
 from rapier.raw import read_plot
 from rapier.spice import run_deck
@@ -42,32 +42,32 @@ def header(tmp_path, monkeypatch, *params):
 # Power-down time
 # ------------------------------------------------------------------------------
 
-def test_without_pd_time_the_short_case_runs(tmp_path, monkeypatch):
+def test_without_pd_time_both_cases_run(tmp_path, monkeypatch):
     header(tmp_path, monkeypatch, ".param ripple_period=1e-06")
-    assert pd_time() == pytest.approx(2e-6)
+    assert pd_times() == [None, pytest.approx(2e-6)]
 
 
 def test_zero_pd_time_selects_the_dc_state(tmp_path, monkeypatch):
     header(tmp_path, monkeypatch, ".param pd_time=0")
-    assert pd_time() is None
+    assert pd_times() == [None]
 
 
 def test_pd_time_from_the_header(tmp_path, monkeypatch):
     header(tmp_path, monkeypatch, ".param pd_time=1e-05", ".PARAM pd_time = 2e-06")
-    assert pd_time() == pytest.approx(2e-6)
+    assert pd_times() == [pytest.approx(2e-6)]
 
 
 @pytest.mark.parametrize("value", ["2u", "short", "-2e-06", "nan", "inf"])
 def test_malformed_pd_time_fails(tmp_path, monkeypatch, value):
     header(tmp_path, monkeypatch, f".param pd_time={value}")
     with pytest.raises(SystemExit):
-        pd_time()
+        pd_times()
 
 
 def test_missing_header_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
-        pd_time()
+        pd_times()
 
 
 # ------------------------------------------------------------------------------

@@ -36,8 +36,8 @@ The IP has six pins.
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside |
 | VCC   | supply    | 1.08 to 1.32 V, reached through 0.5 ohm of package |
 | GND   | ground    | common emitter ground |
-| IREF  | input     | 200 uA sourced by the host, constant over temperature, also in power-down; up to 10 pF to ground |
-| PD    | input     | power-down, CMOS level, high turns the IP off; 22.8 pF at tt while low |
+| IREF  | input     | 200 uA within 10 % sourced by the host, constant over temperature; up to 10 pF to ground; may come up before VCC |
+| PD    | input     | power-down, CMOS level, high turns the IP off; must be high while VCC rises; 22.8 pF at tt while low |
 
 IREF is a diode-connected NMOS to ground. The table below gives its voltage
 over the corners from the bias bench, so that a host source can be checked
@@ -54,14 +54,29 @@ at least 0.2 V above the pin, the compliance of a plain PMOS source.
 
 The pin does not follow VCC, so the host capacitance needs no charge on a
 rail step and does not reach the gate line of the mirror. Every bench
-carries 10 pF on the pin. The reference must keep flowing in power-down,
-where it flows through the NMOS diode to ground. It is not part of the
-supply current.
+carries 10 pF on the pin, and its host source gives its 200 uA only while
+the pin lies 0.2 V or more below the host's rail. The reference keeps
+flowing in power-down, through the NMOS diode to ground, unless the host
+stops it. It is not part of the supply current, so a host that keeps it
+flowing counts it in the standby current. Every bias current follows it: at
+tt a reference 10 % low or high moves S21 by -0.6987 dB or +0.5992 dB and
+the supply current by -4.430 mA or +4.425 mA (`signoff sim
+signoff/rapier.toml sparam bias --corner tt --samples 0 --at
+iref=180u,200u,220u`). Without the reference the IP is not off: at
+fast_hot the start-up device keeps 2.005 mA of supply flowing.
+
+While VCC is off a small clamp takes the reference to ground, so the host
+may bring IREF up first, and the pin then sits at 0.695 to 0.833 V with
+200 uA. PD must be high while VCC rises. With PD low, a 1 us supply ramp
+drives stage 3 to 2.634 times its final current at fast_hot (124.8 mA of
+supply), because the bias loop cannot hold the mirror below about 0.9 V.
+Released after the ramp, the IP settles within 0.42 us without overshoot.
+The figures of `make poweron` are in doc/power_on.rst.
 
 ## 3 Results
 
 The table below gives the figures of `signoff run signoff/rapier.toml`, as
-run by `.ci/run` on a clean clone of the circuit as it is now, at
+run by `make datasheet` on the circuit as it is now, at
 the typical corner and as the worst of the corners that each row is judged
 at. The Source column says where each figure comes from: "extracted core"
 means the whole IP in ngspice with the output stage simulated from its
@@ -77,30 +92,30 @@ samples has no figure without mismatch.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
-| Gain at 2.45 GHz, transient (function) | at least 17 dB | 27.05824 dB | 23.50759 dB | slow_hot | extracted core |
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 27.05824 dB | 23.50758 dB | slow_hot | extracted core |
 | Small-signal S21 at 2.45 GHz | at least 17 dB | 27.05057 dB | 23.53321 dB | slow_hot | extracted core |
 | Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000515 | 1.000000417 | fast_cold | extracted core |
 | Output P1dB | at least 7 dBm | 10.23307 dBm | 9.003077 dBm | slow_hot | extracted core |
 | PAE at P1dB | at least 12 % | 18.4919 % | 16.21139 % | slow_hot | extracted core |
-| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 0.9928654 deg | 1.493162 deg | slow_hot | extracted core |
-| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07337701 dB | 0.1372188 dB | slow_cold | extracted core |
-| Wake-up from the DC power-down state to within 0.2 dB | at most 1 us | 0.386228 us | 0.401574 us | slow_hot | extracted core |
-| Quiescent power | at most 65 mW (tt) | 55.407202744 mW |  |  | extracted core |
-| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % |  | 4.9013196327 % | tt sample 1 | extracted core |
-| Model P1dB against transistors | at most 0.5 dB | 0.08840719 dB | 0.1642751 dB | fast_cold | model against extracted core |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 0.9928649 deg | 1.493162 deg | slow_hot | extracted core |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07337739 dB | 0.1372191 dB | slow_cold | extracted core |
+| Wake-up to within 0.2 dB, slower of the DC state and 2 us of power-down | at most 1 us | 0.389277 us | 0.402798 us | slow_hot | extracted core |
+| Quiescent power | at most 65 mW (tt) | 55.407191762 mW |  |  | extracted core |
+| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % |  | 5.6749486015 % | tt sample 10 | extracted core |
+| Model P1dB against transistors | at most 0.5 dB | 0.08841487 dB | 0.1642748 dB | fast_cold | model against extracted core |
 | Peak collector voltage at P1dB (reported) | none | 2.130147 V | 2.347136 V | fast_cold | extracted core |
-| EVM, 64-QAM OFDM 6 dB below P1dB (stretch) | at most 4.4 % | 3.113316 % | 3.158105 % | fast_hot | model |
-| Power-down current at 85 C (stretch, not met) | at most 1 uA | 0.55359765394 uA | 1.9146434789 uA | fast_hot temp=85 | extracted core |
+| EVM, 64-QAM OFDM 6 dB below P1dB (stretch) | at most 4.4 % | 3.113359 % | 3.158015 % | fast_hot | model |
+| Power-down current at 85 C (stretch, not met) | at most 1 uA | 0.55358335116 uA | 1.9146463139 uA | fast_cold and fast_hot, temp=85 | extracted core |
 | Input match S11 (project row) | at most -10 dB | -18.35544 dB | -17.38063 dB | slow_hot | extracted core |
-| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB |  | 0.1460768 dB | fast_cold vdd=1.08 | extracted core |
-| Model P1dB (project row) | at least 7 dBm | 10.14466 dBm | 8.93849 dBm | slow_hot | model |
-| Rail less IREF pin voltage (project row) | at least 0.2 V | 0.77393066411 V | 0.61173007633 V | slow_hot | extracted core |
-| S21 change over 30 mV of supply (project row) | at most 0.05 dB | 0.028018380734 dB | 0.030045863941 dB | fast_cold | extracted core |
-| S21 change over 30 mV, fast_cold at 1.08 V (project row) | at most 0.05 dB |  | 0.03723692278 dB | fast_cold vdd=1.08 | extracted core |
-| Held-mirror loop phase margin, 10 pF on IREF (project row) | at least 45 deg | 67.7433 deg | 65.64626 deg | fast_cold | extracted core |
-| Held-mirror loop phase margin, nothing on IREF (project row) | at least 45 deg | 67.73401 deg | 65.6416 deg | fast_cold ciref=0 | extracted core |
-| Held-mirror start-up from power-down (project row) | at most 1 us | 0.340731 us | 0.3587811 us | slow_hot | extracted core |
-| MIM and MOS gate area of the IP (project row) | at most 0.3 mm^2 | 0.2922944 mm^2 |  |  | netlist |
+| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB |  | 0.1460778 dB | fast_cold vdd=1.08 | extracted core |
+| Model P1dB (project row) | at least 7 dBm | 10.14465 dBm | 8.93849 dBm | slow_hot | model |
+| Rail less IREF pin voltage (project row) | at least 0.2 V | 0.77393069347 V | 0.61173012851 V | slow_hot | extracted core |
+| S21 change over 30 mV of supply (project row) | at most 0.05 dB | 0.028011653089 dB | 0.030054648914 dB | fast_cold | extracted core |
+| S21 change over 30 mV, fast_cold at 1.08 V (project row) | at most 0.05 dB |  | 0.03723222552 dB | fast_cold vdd=1.08 | extracted core |
+| Held-mirror loop phase margin, 10 pF on IREF (project row) | at least 45 deg | 82.56051 deg | 80.90673 deg | fast_cold | extracted core |
+| Held-mirror loop phase margin, nothing on IREF (project row) | at least 45 deg | 82.5492 deg | 80.89754 deg | fast_cold ciref=0 | extracted core |
+| Held-mirror start-up from power-down (project row) | at most 1 us | 0.3407335 us | 0.3587844 us | slow_hot | extracted core |
+| MIM and MOS gate area of the IP (project row) | at most 0.3 mm^2 | 0.2922947 mm^2 |  |  | netlist |
 
 The datasheet, `doc/datasheet.rst`, gives the same rows with the figures of
 each corner, the fitted model parameters, S-parameter and ruggedness figures
@@ -116,7 +131,7 @@ collector reaches 2.130 V at tt and 2.347 V at fast_cold, and the
 collector-base voltage 1.327 V and 1.509 V. At 3 dB above P1dB, the peaks of
 an OFDM record 6 dB below P1dB, Vcb reaches 1.821 V at fast_hot. Over the
 whole sweep, which ends 10 to 15 dB above the input P1dB, Vcb reaches
-2.613 V at fast_cold. The driver's own 1 dB compression lies 7.928 dB above
+2.604 V at fast_cold. The driver's own 1 dB compression lies 7.928 dB above
 its level at chain P1dB at tt and 7.144 dB at slow_cold.
 
 The ruggedness run (`make ruggedness`, doc/ruggedness.rst) was made with the
@@ -144,7 +159,9 @@ datasheet is `doc/datasheet.rst`. The design review and its cover are in
 `doc/design_review.rst`, the failures met so far in
 `doc/design_failures.rst`, the ruggedness run in `doc/ruggedness.rst`, the
 long mismatch run in `doc/mismatch.rst`, the crossings in
-`doc/crossings.rst`, and the CPU time of each bench in
+`doc/crossings.rst`, power-on and the reference input in
+`doc/power_on.rst`, wake-up after a short power-down in
+`doc/short_powerdown.rst`, and the CPU time of each bench in
 `doc/bench_times.rst`.
 
 ## 4 Bias
@@ -152,7 +169,7 @@ long mismatch run in `doc/mismatch.rst`, the crossings in
 The host sources IREF into an NMOS diode, and an NMOS copy of 3.9 times
 IREF sinks from the gate line of the PMOS mirror. The mirror's reference
 device sits on the header node like the outputs and drains into QR0, a
-one-emitter copy of the replicas, so its source-drain voltage follows the
+four-emitter copy of the replicas, so its source-drain voltage follows the
 outputs' with the supply. An npn copy of its current is pushed into the gate
 line at twice its value, which closes the loop, so the reference carries
 about 0.4 mA and the outputs feed ref2 (2.4 mA, QR2 of 6 emitters) and ref3
@@ -162,32 +179,45 @@ dominant pole. The ref nodes are bypassed by NMOS capacitors in inversion
 (750 pF and 1.1 nF), which are grounded in power-down. In power-down an
 inverter lifts the gate line to VCC and the header cuts the mirror sources.
 On wake-up a start-up device pulls the gate line down until the held node
-rises.
+rises. While VCC is off, a small NMOS clamp takes the host's reference to
+ground, so the host may bring IREF up before VCC.
 
-The table below gives the replica currents from the bias bench of the
+The bias bench starts at the DC power-down point and wakes at 20 ns, as the
+chip does, because the powered operating point of the loop fails to
+converge for some mismatch samples. The RF and AC benches run without
+mismatch and start at the powered operating point, which the loop bench
+shows at every corner to be the state that a wake-up from the DC power-down
+state reaches (startup_final_error_pct below 1e-5 %).
+
+The table below gives the replica currents (the mirror output less the gate
+current of its ref bypass) from the bias bench of the
 sign-off run against 12 and 19 times the 200 uA reference, with the PMOS
 source-drain voltage of the ref3 output.
 
 | Corner    | ref3 replica | Error | ref2 replica | Error | PMOS Vsd (ref3) |
 |-----------|--------------|-------|--------------|-------|-----------------|
-| tt        | 3.817 mA | +0.5 % | 2.423 mA | +1.0 % | 0.306 V |
-| slow_hot  | 3.702 mA | -2.6 % | 2.372 mA | -1.2 % | 0.217 V |
-| slow_cold | 3.740 mA | -1.6 % | 2.388 mA | -0.5 % | 0.140 V |
-| fast_cold | 3.933 mA | +3.5 % | 2.480 mA | +3.3 % | 0.401 V |
-| fast_hot  | 3.879 mA | +2.1 % | 2.446 mA | +1.9 % | 0.485 V |
+| tt        | 3.811 mA | +0.3 % | 2.423 mA | +1.0 % | 0.306 V |
+| slow_hot  | 3.700 mA | -2.6 % | 2.372 mA | -1.2 % | 0.217 V |
+| slow_cold | 3.739 mA | -1.6 % | 2.388 mA | -0.5 % | 0.140 V |
+| fast_cold | 3.915 mA | +3.0 % | 2.480 mA | +3.3 % | 0.401 V |
+| fast_hot  | 3.854 mA | +1.4 % | 2.446 mA | +1.9 % | 0.485 V |
 
-The loop figures come from the loop bench, which breaks the loop at the gate
-of the reference device with a series source in a copy of the netlist. It
-also starts the IP from the DC power-down state and times the ref3 mirror
-current to within 0.1 dB of its powered-on value.
+The loop figures come from the loop bench. In a copy of the netlist it cuts
+the gate line between its drivers (push, sink, bypass, lift and start-up)
+and the gates of the reference device and both outputs, the one node that
+every path of the loop passes through, and combines a voltage and a current
+injection there. The phase of the loop gain at 1 kHz lies within 1 degree
+of zero at every corner. The bench also starts the IP from the DC
+power-down state and times the ref3 mirror current to within 0.1 dB of its
+powered-on value.
 
-| Corner    | Phase margin, 10 pF | Phase margin, 0 pF | Crossover | DC loop gain | Start-up |
-|-----------|------|------|------|------|------|
-| tt        | 67.7433 deg | 67.7340 deg | 5.463 MHz | 10.42 dB | 0.3407 us |
-| slow_hot  | 69.8199 deg | 69.8016 deg | 4.735 MHz | 11.16 dB | 0.3588 us |
-| slow_cold | 66.8154 deg | 66.7852 deg | 5.352 MHz | 9.926 dB | 0.3566 us |
-| fast_cold | 65.6463 deg | 65.6416 deg | 6.122 MHz | 9.743 dB | 0.3391 us |
-| fast_hot  | 69.3743 deg | 69.3734 deg | 5.162 MHz | 11.16 dB | 0.3428 us |
+| Corner    | Phase margin, 10 pF | Phase margin, 0 pF | Crossover | DC loop gain | Phase at 1 kHz | Gain at 1 MHz | Start-up |
+|-----------|------|------|------|------|------|------|------|
+| tt        | 82.5605 deg | 82.5492 deg | 3.536 MHz | 32.35 dB | -0.667 deg | 11.02 dB | 0.3407 us |
+| slow_hot  | 83.9546 deg | 83.9401 deg | 3.199 MHz | 32.14 dB | -0.721 deg | 10.15 dB | 0.3588 us |
+| slow_cold | 82.3635 deg | 82.3346 deg | 3.350 MHz | 31.25 dB | -0.622 deg | 10.54 dB | 0.3566 us |
+| fast_cold | 80.9067 deg | 80.8975 deg | 3.763 MHz | 31.99 dB | -0.603 deg | 11.55 dB | 0.3391 us |
+| fast_hot  | 83.1067 deg | 83.1027 deg | 3.454 MHz | 32.15 dB | -0.668 deg | 10.82 dB | 0.3428 us |
 
 The DC supply sensitivity of the gain is given below, from the supply bench
 (S21 at 2.45 GHz at vdd + 15 mV less S21 at vdd - 15 mV, with the stage-3
@@ -195,12 +225,12 @@ collector current and both mirror outputs).
 
 | Corner    | S21 step | Stage-3 current | ref3 mirror | ref2 mirror |
 |-----------|----------|-----------------|-------------|-------------|
-| tt | +0.0280184 dB | +0.493 % | +0.288 % | +0.270 % |
+| tt | +0.0280116 dB | +0.493 % | +0.288 % | +0.270 % |
 | slow_hot | +0.0180755 dB | +0.329 % | +0.178 % | +0.117 % |
-| slow_cold | +0.0129401 dB | +0.354 % | +0.159 % | -0.046 % |
-| fast_cold | +0.0300459 dB | +0.568 % | +0.286 % | +0.277 % |
-| fast_hot | +0.0223610 dB | +0.442 % | +0.216 % | +0.211 % |
-| fast_cold at 1.08 V | +0.0372369 dB | +0.645 % | +0.382 % | +0.299 % |
+| slow_cold | +0.0129410 dB | +0.354 % | +0.159 % | -0.046 % |
+| fast_cold | +0.0300546 dB | +0.569 % | +0.286 % | +0.277 % |
+| fast_hot | +0.0223575 dB | +0.442 % | +0.216 % | +0.211 % |
+| fast_cold at 1.08 V | +0.0372322 dB | +0.645 % | +0.382 % | +0.299 % |
 
 The output AM under a 30 mV square ripple, 6 dB below P1dB, is given below
 at 20 MHz from the sign-off run and at 1 MHz from `make ripple-slow`, at the
@@ -208,11 +238,14 @@ two corners with the least margin.
 
 | Corner | 20 MHz | 1 MHz |
 |--------|--------|-------|
-| slow_cold | 0.1372188 dB | 0.1900718 dB |
-| fast_cold at 1.08 V | 0.1460768 dB | 0.1906374 dB |
+| slow_cold | 0.1372191 dB | 0.1900735 dB |
+| fast_cold at 1.08 V | 0.1460778 dB | 0.1906399 dB |
 
-At 1 MHz the loop holds too little of the step, and the figures lie close
-to the 0.2 dB limit (signoff/pending, ripple_slow_rate).
+A supply step moves the mirror outputs at once through their output
+conductance, and the loop, with 10.1 to 11.5 dB of gain at 1 MHz where
+twice the reference device's gm meets the gate bypass, pulls back too
+little of it at slow rates. The 1 MHz figures lie close to the 0.2 dB limit
+(signoff/pending, ripple_slow_rate).
 With the MIM banks of the earlier bias and 2 pF on IREF the 20 MHz figures
 were 0.1150248 dB at slow_cold and 0.1563237 dB at fast_cold on 1.08 V, and
 0.1377486 dB at slow_cold with 10 pF. The slow_cold margin of the earlier
@@ -274,7 +307,10 @@ Outside CI, `make datasheet` reruns the sign-off and rewrites the tables and
 plots of the datasheet under `doc/datasheet`, `make ruggedness` runs the
 3:1 VSWR run at fast_cold and fast_hot (about 12 min on two cores),
 `make mismatch` runs 100 fixed-seed samples of the bias bench at tt and
-fast_hot, `make ripple-slow` runs the ripple bench with a 1 MHz ripple, `make crossings` runs the shortest bench of each block at the
+fast_hot, `make ripple-slow` runs the ripple bench with a 1 MHz ripple,
+`make wakeup-short` runs the wakeup bench from the DC power-down state and
+after 2 us and 10 us of power-down, `make poweron` runs the supply ramps,
+the IREF pin with VCC off and the IP without its reference, `make crossings` runs the shortest bench of each block at the
 crossings of the specification ranges, `make bench BENCH=compression
 CORNER=slow_hot` runs one bench at one corner, and `make tables` regenerates
 the sizing tables under `sizing/tables` from ngspice. `.ci/run` installs the
@@ -302,4 +338,4 @@ The project needs these tools on the machine:
 | sizing/ | sizing decks and the generated gm/IC and fT tables |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, with their own inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | datasheet with its generated tables and plots, design review, design failures, ruggedness, mismatch, crossings, bench times and the layout picture |
+| doc/ | datasheet with its generated tables and plots, design review, design failures, ruggedness, mismatch, crossings, power-on, short power-down, bench times and the layout picture |
