@@ -2,13 +2,9 @@
 # ripple.py    output AM under supply ripple, 6 dB below P1dB
 # ------------------------------------------------------------------------------
 
-import os
-import re
-from pathlib import Path
-
 import numpy as np
 
-from rapier.bench import CARRIER_HZ, figure, run_dir
+from rapier.bench import CARRIER_HZ, figure, header_parameter, run_dir
 from rapier.compression import level_below, p1db
 from rapier.envelope import ripple_am_pp_db
 from rapier.spice import harness, run
@@ -25,17 +21,8 @@ PERIODS       = 2
 
 def ripple_period():
     """The ripple period, 50 ns unless the run sets ripple_period (seconds) with --at."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        raise SystemExit("SIGNOFF_HEADER is not set")
-    periods = re.findall(r"^\.param\s+ripple_period\s*=\s*(\S+)\s*$",
-                         Path(header).read_text(), flags=re.MULTILINE | re.IGNORECASE)
-    if not periods:
-        return RIPPLE_PERIOD
-    try:
-        return float(periods[-1])
-    except ValueError:
-        raise SystemExit(f"ripple_period {periods[-1]} is not a number of seconds") from None
+    period = header_parameter("ripple_period")
+    return RIPPLE_PERIOD if period is None else period
 
 
 def rippled(folder, name, pin_dbm, period):

@@ -3,13 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
-import re
 from pathlib import Path
 
 import numpy as np
 
-from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, note, run_dir
+from rapier.bench import AVAILABLE_OFFSET_DB, CARRIER_HZ, figure, header_parameter, note, run_dir
 from rapier.envelope import gain_envelope, settle_time
 from rapier.raw import read_plot
 from rapier.spice import harness, run
@@ -80,21 +78,6 @@ write cycle.raw
 # ------------------------------------------------------------------------------
 # Power-down time
 # ------------------------------------------------------------------------------
-
-def header_parameter(name):
-    """The last .param NAME of the signoff header as a float, or None."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        raise SystemExit("SIGNOFF_HEADER is not set")
-    values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$",
-                        Path(header).read_text(), flags=re.MULTILINE | re.IGNORECASE)
-    if not values:
-        return None
-    try:
-        return float(values[-1])
-    except ValueError:
-        raise SystemExit(f"{name} {values[-1]} is not a number") from None
-
 
 def pd_times():
     """Power-down times to run, in seconds, None for the DC power-down state."""

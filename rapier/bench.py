@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +26,24 @@ def run_dir():
     if not path.is_dir():
         raise SystemExit(f"SIGNOFF_DIR {folder} is not a folder")
     return path
+
+
+def header_parameter(name):
+    """The last .param NAME of the signoff header as a float, or None.
+
+    This is how a command bench reads a value that the run sets with --at.
+    """
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise SystemExit("SIGNOFF_HEADER is not set")
+    values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$",
+                        Path(header).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if not values:
+        return None
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise SystemExit(f"{name} {values[-1]} is not a number") from None
 
 
 def load(name, plotname=None):

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from rapier.bench import figure
+from rapier.bench import figure, header_parameter
 
 
 def printed(capsys, name, value, **options):
@@ -43,3 +43,23 @@ def test_fewer_digits_refused():
 def test_missing_value_fails(value):
     with pytest.raises(SystemExit):
         figure("gain_db", value)
+
+
+# ------------------------------------------------------------------------------
+# Header parameters
+# ------------------------------------------------------------------------------
+
+def test_header_parameter_takes_the_last_value(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param ripple_period=1e-06\n.PARAM ripple_period = 2e-06\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert header_parameter("ripple_period") == pytest.approx(2e-6)
+    assert header_parameter("pd_time") is None
+
+
+def test_header_parameter_that_is_no_number_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param ripple_period=1u\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(SystemExit):
+        header_parameter("ripple_period")

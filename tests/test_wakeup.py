@@ -138,3 +138,4 @@ def test_held_node_reaches_the_operating_point(tmp_path):
     assert start["x1.node"] == pytest.approx(0.25, abs=1e-6)
     assert start["mid"] == pytest.approx(0.75, abs=1e-6)
     assert handover_error(start, node_voltages(read_plot(tmp_path / "held.raw"), index=0)) < 1e-6
+
