@@ -144,12 +144,15 @@ ripple-slow: venv layout
 		> build/ripple-slow/ripple-slow.log 2>&1; \
 	    status=$$?; cat build/ripple-slow/ripple-slow.log; exit $$status
 
-# The wakeup bench from the DC power-down state (pd_time=0) and after 2 us and
-# 10 us of power-down, outside CI, at slow_hot and slow_cold.
+# The wakeup bench from the DC power-down state (pd_time=0) and after 0.5 to
+# 10 us of power-down, and whole cycles in one tone run after 0.1 to 0.5 us,
+# outside CI, at slow_hot and slow_cold.
 wakeup-short: venv layout
 	mkdir -p build/wakeup-short
-	signoff sim $(CONFIG) wakeup --corner slow_hot,slow_cold --samples 0 -j 6 \
-		--at pd_time=0,2e-6,1e-5 --out build/wakeup-short/signoff \
+	{ signoff sim $(CONFIG) wakeup --corner slow_hot,slow_cold --samples 0 -j 8 \
+		--at pd_time=0,5e-7,1e-6,2e-6,1e-5 --out build/wakeup-short/handover && \
+	  signoff sim $(CONFIG) wakeup --corner slow_hot,slow_cold --samples 0 -j 8 \
+		--at pd_time=1e-7,2e-7,3e-7,4e-7,5e-7 --at pd_direct=1 --out build/wakeup-short/direct; } \
 		> build/wakeup-short/wakeup-short.log 2>&1; \
 	    status=$$?; cat build/wakeup-short/wakeup-short.log; exit $$status
 
@@ -160,6 +163,8 @@ poweron: venv layout
 	mkdir -p build/poweron
 	{ signoff sim benches/poweron.toml poweron --corner slow_cold,fast_hot --samples 0 -j 2 \
 		--out build/poweron/poweron && \
+	  signoff sim benches/poweron.toml poweron --corner slow_cold --samples 0 \
+		--at vhost=1.32 --out build/poweron/host_rail && \
 	  signoff sim benches/poweron.toml vcc_off --corner slow_cold,slow_hot,fast_cold,fast_hot \
 		--samples 0 -j 8 --at vhost=1.32,1.2 --at iref=200u,220u --out build/poweron/vcc_off && \
 	  signoff sim benches/poweron.toml reference --corner fast_hot --samples 0 --at iref=0 \

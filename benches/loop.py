@@ -162,9 +162,9 @@ def startup(folder):
     """Time after PD falls for the ref3 mirror output to settle within the band.
 
     The band is centred on the current of the powered operating point, which
-    the RF and AC benches start from, and the run's last current is given
-    against it, so the operating point is shown to be the state that power-up
-    reaches.
+    the RF and AC benches start from, and the magnitude of the run's last
+    current against it shows that the operating point is the state that a
+    wake-up reaches.
     """
     probe = "@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]"
     body = f"""{harness()}
@@ -210,7 +210,7 @@ def main():
     figure("dc_phase_deg", np.degrees(np.angle(gain[0])))
     figure("gain_1mhz_db", gain_at(frequency, gain, PROBE_HZ))
     figure("startup_us", settle * 1e6)
-    figure("startup_final_error_pct", 100.0 * final_error)
+    figure("startup_final_error_pct", 100.0 * abs(final_error))
     figure("mirror3_ma", powered * 1e3)
     note(f"loop gain at {frequency[0]:.4g} Hz for dc_gain_db and dc_phase_deg")
     note(f"start-up band {BAND_DB} dB of the powered-on ref3 mirror current")

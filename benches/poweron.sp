@@ -52,11 +52,13 @@ foreach ramp 1e-6 10e-6
     let supply_final_ma_{$case} = 1e3 * supply[last]
     let stage3_settle_us_{$case} = 1e6 * (settled_at - start)
     let iref_start_v_{$case} = v(iref)[0]
+    let iref_peak_v_{$case} = vecmax(v(iref))
     print stage3_peak_ratio_{$case}
     print supply_peak_ma_{$case}
     print supply_final_ma_{$case}
     print stage3_settle_us_{$case}
     print iref_start_v_{$case}
+    print iref_peak_v_{$case}
   end
 end
 .endc

@@ -25,17 +25,19 @@ AWAKE     = 1.1e-6
 MAX_STEP = 30e-12
 RELTOL   = 1e-3
 
-# Short power-down. A 2 us power-down settles a few ns later than the DC
-# power-down state at slow_hot and slow_cold, while a long power-down once
-# hid behind a short one, so the bench runs both unless pd_time picks one
-# (0 for the DC power-down state) and judges the slower.
-PD_TIME     = 2e-6
+# Short power-down. Power-downs of 0.4 to 0.5 us settle a few ns later than
+# the DC power-down state at slow_hot and slow_cold, and 0.5 us is the
+# shortest that the hand-over serves there. A long power-down once hid behind
+# a short one, so the bench runs both unless pd_time picks one (0 for the DC
+# power-down state) and judges the slower.
+PD_TIME     = 5e-7
 HOLD        = 2e-6
 CYCLE_STEP  = 2e-9
 SETTLED_DB  = 0.001
 CLAMP_V     = 1e-4
 HANDOVER_V  = 1e-3
 MIRROR      = "@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]"
+BIAS        = "xdut.xbias."
 
 FIXTURE = """
 {harness}
@@ -159,6 +161,22 @@ def slow_nodes(state, powered_down, tolerance=CLAMP_V):
             if abs(value - powered_down[node]) > tolerance}
 
 
+def bias_only(nodes, prefix=BIAS):
+    """NODES if every one lies in the bias, else an error.
+
+    The hand-over sets node voltages only. Held nodes at both ends of a coil
+    leave its current free, and the operating point then drives amperes
+    through it, so a power-down short enough to leave the RF nodes unsettled
+    (300 ns here) must run with pd_direct instead.
+    """
+    outside = sorted(node for node in nodes if not node.startswith(prefix))
+    if outside:
+        raise SystemExit(f"{len(outside)} nodes outside the bias have not reached the DC "
+                         f"power-down point ({', '.join(outside[:4])}), so the power-down is "
+                         "too short for a hand-over; run it with pd_direct=1")
+    return nodes
+
+
 def handover_error(start, state):
     """Largest difference between the tone run's first point and the cycle's last."""
     common = set(start) & set(state)
@@ -193,7 +211,7 @@ def cycle_run(folder, seconds):
                          f"{HOLD / 2 * 1e6:g} us of the hold")
 
     powered_down = initial_solution(Path(folder) / "cycle.log")
-    return slow_nodes(state, powered_down), state, drift
+    return bias_only(slow_nodes(state, powered_down)), state, drift
 
 
 # ------------------------------------------------------------------------------

@@ -485,3 +485,17 @@ the poweron bench (schematic bias, extracted core). The datasheet requires
 PD high until VCC is within its range, and
 with PD released after the ramp the stage-3 current rises to its final value
 without overshoot at both corners.
+
+34 Hand-over after a very short power-down
+==========================================
+
+The wakeup bench hands the state at the end of a power-down over to its
+tone run by holding, through `.ic`, every node that has not reached the DC
+power-down point. After 0.1 and 0.3 us of power-down that held nodes at
+both ends of the input and driver coils, and the operating point then drove
+up to 17 kA through the coils before the run stopped with a time step too
+small (a fresh reader's runs on copies at slow_cold and slow_hot). A
+hand-over sets node voltages and leaves coil currents free. The bench now
+refuses a hand-over that would hold a node outside the bias, which after
+0.4 us or less of power-down happens at both slow corners, and such a case
+runs as one tone run over the whole cycle (pd_direct).

@@ -771,11 +771,11 @@ the datasheet and the package (U6, U9) are not covered yet.
      - Wake-up was benched only from the DC power-down state.
      - minor
      - The wakeup bench reaches the powered state from power-down, powers
-       down for 2 us without carrier and hands the slow nodes over to the
-       tone run. After 2 us the IP settles 1.2 ns later at slow_hot and
-       2.9 ns later at slow_cold than from the DC power-down state, so the
-       bench runs both cases in CI and judges the slower (the DC case
-       stays, for F2).
+       down without carrier and hands the slow nodes of the bias over to
+       the tone run. Power-downs of 0.4 to 0.5 us settle up to 3.3 ns later
+       than the DC power-down state at slow_hot and slow_cold, so the bench
+       runs the DC case and a 0.5 us power-down in CI and judges the slower
+       (the DC case stays, for F2).
      - wakeup bench at every corner, row wakeup; `make wakeup-short`,
        recorded in rapier-driver wake-up after a short power-down.
    * - U10
@@ -805,3 +805,71 @@ the datasheet and the package (U6, U9) are not covered yet.
      - The bypass's gate current is taken out of the replica current and
        printed apart.
      - bias bench (replica3_ma, ref3_cap_ua).
+
+12 Review of the verified held mirror
+=====================================
+
+One fresh reader checked the changes of section 11 with runs on copies
+(configuration without rshunt, schematic bias, extracted core). The loop
+bench's double injection agreed within 7.5e-6 with an independent cut at
+the same point (a 1 MH coil with each side driven in turn through 1 F) at
+tt, fast_cold and slow_hot. The clamp changed neither the IREF pin's
+impedance from 0.1 to 10 MHz (under 0.01 %) nor any powered figure beyond
+its 2.68 nA leak at fast_hot, and PD driven up the ramp with VCC kept stage
+3 at its final current. The table below lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - After 0.1 or 0.3 us of power-down the wakeup bench's hand-over held
+       194 and 68 nodes, both ends of the input and driver coils among
+       them, and the operating point drove up to 17 kA through the coils
+       before the run stopped. The hand-over compared node voltages only.
+     - minor
+     - The bench refuses a hand-over that would hold a node outside the
+       bias and names pd_direct, which runs the whole cycle in one tone
+       run. The hand-over serves from 0.5 us of power-down on.
+     - tests/test_wakeup.py (a node outside the bias fails); the direct
+       runs of `make wakeup-short` from 0.1 to 0.5 us.
+   * - V2
+     - A 1 us power-down settled in 0.4036786 us at slow_hot, later than
+       the 2 us case that CI then ran (0.4027980 us).
+     - minor
+     - A sweep from 0.1 to 10 us found the slowest case near 0.4 us
+       (0.4048604 us at slow_hot). CI runs the DC case and 0.5 us, which
+       lies 0.07 ns below it, and judges the slower.
+     - `make wakeup-short`, recorded in rapier-driver wake-up after a
+       short power-down, section 2; wakeup bench in CI.
+   * - V3
+     - Part way up a VCC ramp neither the clamp nor the diode's footer
+       conducts, and the IREF pin rose to the host's rail (1.204 V from a
+       1.32 V rail at slow_cold), which the datasheet's rating did not say.
+     - minor
+     - The poweron bench prints the pin's peak, and the datasheet rates the
+       pin below the host's rail while VCC ramps (1.208505 V at most). The
+       gates see no more than the highest supply, so the circuit is kept.
+     - poweron bench of `make poweron`, with a 1.32 V host rail at
+       slow_cold.
+   * - V4
+     - The README gave the powered operating point's error as below
+       1e-5 % while slow_cold reads 2.8e-5 %, and no row held it, so a
+       change that parted the operating point from the woken state would
+       pass.
+     - minor
+     - The README gives 2.8e-5 %, and a row of the project's own,
+       powered_state, holds the magnitude at 0.01 % or less.
+     - loop bench, row powered_state.
+   * - V5
+     - The README defined both replica columns as the mirror output less
+       its bypass current, while the bench takes QR3's emitter current and
+       QR2's collector currents.
+     - minor
+     - The README defines each column as the bench computes it.
+     - README section 4.

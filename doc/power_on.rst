@@ -110,6 +110,28 @@ current rises above its final value, and the current settles within 0.42 us
 of the release. With PD low, a 1 us ramp drives stage 3 to 2.63 times its
 final current at fast_hot, and the supply current to 124.8 mA.
 
+While VCC ramps, the IREF pin rises above its level with VCC off. Part way
+up the ramp the clamp's switch is already off while the diode's footer is
+not yet on, so the pin climbs until the host source runs out of
+compliance. The table below gives the highest pin voltage of each
+ramp, from the same runs and from `signoff sim benches/poweron.toml poweron
+--corner slow_cold --samples 0 --at vhost=1.32` (a host rail above the
+supply), both run by `make poweron`.
+
+========= ========== ====== ============ ============
+Corner    Host rail  Ramp   PD low       PD released
+========= ========== ====== ============ ============
+slow_cold 1.08 V     1 us   1.080853 V   1.080757 V
+slow_cold 1.08 V     10 us  1.053097 V   1.057719 V
+slow_cold 1.32 V     1 us   1.179212 V   1.208505 V
+slow_cold 1.32 V     10 us  1.198898 V   1.204991 V
+fast_hot  1.32 V     1 us   0.8266672 V  0.8901741 V
+fast_hot  1.32 V     10 us  0.8636071 V  0.8702808 V
+========= ========== ====== ============ ============
+
+The pin never rises above the host's rail, so the thin gates of xmna, xmnb
+and the clamp see no more than the highest supply of the specification.
+
 5 IREF pin with VCC off
 =======================
 

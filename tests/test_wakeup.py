@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from benches.wakeup import (EDGE, HOLD, WAKE, handover_error, initial_conditions,
+from benches.wakeup import (EDGE, HOLD, WAKE, bias_only, handover_error, initial_conditions,
                             initial_solution, node_voltages, power_cycle, pd_times,
                             slow_nodes)
 from rapier.raw import read_plot
@@ -44,7 +44,7 @@ def header(tmp_path, monkeypatch, *params):
 
 def test_without_pd_time_both_cases_run(tmp_path, monkeypatch):
     header(tmp_path, monkeypatch, ".param ripple_period=1e-06")
-    assert pd_times() == [None, pytest.approx(2e-6)]
+    assert pd_times() == [None, pytest.approx(5e-7)]
 
 
 def test_zero_pd_time_selects_the_dc_state(tmp_path, monkeypatch):
@@ -99,6 +99,13 @@ def test_slow_nodes_by_tolerance():
     powered_down = {"head": 1.054, "gate": 1.08, "ref3": 0.0}
     assert slow_nodes(state, powered_down, tolerance=1e-4) == {"head": 1.028}
     assert slow_nodes(state, powered_down, tolerance=1e-5) == {"head": 1.028, "ref3": 2e-5}
+
+
+def test_hand_over_holds_bias_nodes_only():
+    nodes = {"xdut.xbias.head": 1.03, "xdut.xbias.sfoot": 0.01}
+    assert bias_only(nodes) == nodes
+    with pytest.raises(SystemExit, match="pd_direct"):
+        bias_only({**nodes, "xdut.xdrv.base": 0.9, "xdut.xdrv.xlin.mid": 0.9})
 
 
 def test_node_missing_from_the_dc_point_fails():

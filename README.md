@@ -67,7 +67,8 @@ fast_hot the start-up device keeps 2.005 mA of supply flowing.
 
 While VCC is off a small clamp takes the reference to ground, so the host
 may bring IREF up first, and the pin then sits at 0.695 to 0.833 V with
-200 uA. PD must be high while VCC rises. With PD low, a 1 us supply ramp
+200 uA. Part way up a VCC ramp it can rise to the host's rail (1.209 V at
+most from a 1.32 V rail at slow_cold). PD must be high while VCC rises. With PD low, a 1 us supply ramp
 drives stage 3 to 2.634 times its final current at fast_hot (124.8 mA of
 supply), because the bias loop cannot hold the mirror below about 0.9 V.
 Released after the ramp, the IP settles within 0.42 us without overshoot.
@@ -99,7 +100,7 @@ samples has no figure without mismatch.
 | PAE at P1dB | at least 12 % | 18.4919 % | 16.21139 % | slow_hot | extracted core |
 | AM-PM, 20 dB back-off to P1dB | at most 3 deg | 0.9928649 deg | 1.493162 deg | slow_hot | extracted core |
 | Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07337739 dB | 0.1372191 dB | slow_cold | extracted core |
-| Wake-up to within 0.2 dB, slower of the DC state and 2 us of power-down | at most 1 us | 0.389277 us | 0.402798 us | slow_hot | extracted core |
+| Wake-up to within 0.2 dB, slower of the DC state and 0.5 us of power-down | at most 1 us | 0.389277 us | 0.402798 us | slow_hot | extracted core |
 | Quiescent power | at most 65 mW (tt) | 55.407191762 mW |  |  | extracted core |
 | Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % |  | 5.6749486015 % | tt sample 10 | extracted core |
 | Model P1dB against transistors | at most 0.5 dB | 0.08841487 dB | 0.1642748 dB | fast_cold | model against extracted core |
@@ -187,12 +188,15 @@ chip does, because the powered operating point of the loop fails to
 converge for some mismatch samples. The RF and AC benches run without
 mismatch and start at the powered operating point, which the loop bench
 shows at every corner to be the state that a wake-up from the DC power-down
-state reaches (startup_final_error_pct below 1e-5 %).
+state reaches (startup_final_error_pct, 2.8e-5 % at most, held to 0.01 % by
+the project's row powered_state).
 
-The table below gives the replica currents (the mirror output less the gate
-current of its ref bypass) from the bias bench of the
+The table below gives the replica currents from the bias bench of the
 sign-off run against 12 and 19 times the 200 uA reference, with the PMOS
-source-drain voltage of the ref3 output.
+source-drain voltage of the ref3 output. The ref3 replica current is QR3's
+emitter current, the ref3 mirror output less the stage-3 base current and
+the gate current of the ref3 bypass, and the ref2 replica current is the
+sum of QR2's collector currents.
 
 | Corner    | ref3 replica | Error | ref2 replica | Error | PMOS Vsd (ref3) |
 |-----------|--------------|-------|--------------|-------|-----------------|
@@ -309,7 +313,7 @@ plots of the datasheet under `doc/datasheet`, `make ruggedness` runs the
 `make mismatch` runs 100 fixed-seed samples of the bias bench at tt and
 fast_hot, `make ripple-slow` runs the ripple bench with a 1 MHz ripple,
 `make wakeup-short` runs the wakeup bench from the DC power-down state and
-after 2 us and 10 us of power-down, `make poweron` runs the supply ramps,
+after 0.1 to 10 us of power-down, `make poweron` runs the supply ramps,
 the IREF pin with VCC off and the IP without its reference, `make crossings` runs the shortest bench of each block at the
 crossings of the specification ranges, `make bench BENCH=compression
 CORNER=slow_hot` runs one bench at one corner, and `make tables` regenerates
