@@ -100,7 +100,7 @@ samples has no figure without mismatch.
 | PAE at P1dB | at least 12 % | 18.4919 % | 16.21139 % | slow_hot | extracted core |
 | AM-PM, 20 dB back-off to P1dB | at most 3 deg | 0.9928649 deg | 1.493162 deg | slow_hot | extracted core |
 | Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07337739 dB | 0.1372191 dB | slow_cold | extracted core |
-| Wake-up to within 0.2 dB, slower of the DC state and 0.5 us of power-down | at most 1 us | 0.389277 us | 0.402798 us | slow_hot | extracted core |
+| Wake-up to within 0.2 dB, slower of the DC state and 0.5 us of power-down | at most 1 us | 0.3906456 us | 0.4047923 us | slow_hot | extracted core |
 | Quiescent power | at most 65 mW (tt) | 55.407191762 mW |  |  | extracted core |
 | Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % |  | 5.6749486015 % | tt sample 10 | extracted core |
 | Model P1dB against transistors | at most 0.5 dB | 0.08841487 dB | 0.1642748 dB | fast_cold | model against extracted core |
@@ -111,6 +111,7 @@ samples has no figure without mismatch.
 | Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB |  | 0.1460778 dB | fast_cold vdd=1.08 | extracted core |
 | Model P1dB (project row) | at least 7 dBm | 10.14465 dBm | 8.93849 dBm | slow_hot | model |
 | Rail less IREF pin voltage (project row) | at least 0.2 V | 0.77393069347 V | 0.61173012851 V | slow_hot | extracted core |
+| Powered operating point against the woken state (project row) | at most 0.01 % | 7.283594e-07 % | 2.765217e-05 % | slow_cold | extracted core |
 | S21 change over 30 mV of supply (project row) | at most 0.05 dB | 0.028011653089 dB | 0.030054648914 dB | fast_cold | extracted core |
 | S21 change over 30 mV, fast_cold at 1.08 V (project row) | at most 0.05 dB |  | 0.03723222552 dB | fast_cold vdd=1.08 | extracted core |
 | Held-mirror loop phase margin, 10 pF on IREF (project row) | at least 45 deg | 82.56051 deg | 80.90673 deg | fast_cold | extracted core |
