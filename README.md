@@ -77,7 +77,8 @@ The figures of `make poweron` are in doc/power_on.rst.
 ## 3 Results
 
 The table below gives the figures of `signoff run signoff/rapier.toml`, as
-run by `make datasheet` on the circuit as it is now, at
+run by `make datasheet` on the circuit as it is now (the clean-clone run of
+`.ci/run` gave the same values to the last digit), at
 the typical corner and as the worst of the corners that each row is judged
 at. The Source column says where each figure comes from: "extracted core"
 means the whole IP in ngspice with the output stage simulated from its
@@ -298,10 +299,10 @@ make          # project venv, sizing report, core layout, model, Touchstone view
 make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-From a fresh clone with an empty HOME, `make pytest` took 50 s with the
-venv, and `make` 45 s after it, on the 8-core development machine. `.ci/run`, which
-calls `make test`, took 30 min 3 s on a clean clone while `make ripple-slow`
-kept two more cores busy (doc/bench_times.rst). `make` also writes the
+From a fresh clone with an empty HOME, `make pytest` took 21 s with the
+venv, and `make` 13 s after it, on the 8-core development machine. `.ci/run`, which
+calls `make test`, took 12 min 55 s and 68.0 CPU minutes on a clean clone
+with nothing else running (doc/bench_times.rst). `make` also writes the
 Touchstone views and compiles the model.
 
 signoff uses every core that the process may run on. `make test
