@@ -51,8 +51,8 @@ bench is the only one over its budget, by 38 to 50 s. The spec check of
 signoff/rapier.toml took 514 s of wall time and its planted faults 220 s.
 The whole of `.ci/run` took 12 min 55 s, venv included, and 68.0 CPU
 minutes (3995 s user and 85 s system), against the 150 minutes that CI may
-take. From a fresh clone with an empty HOME, `make pytest` took 21 s with
-the venv and `make` 13 s after it. `make ruggedness` was not rerun with the
+take. From a fresh clone with an empty HOME, `make pytest` took 22 s with
+the venv and `make` 14 s after it. `make ruggedness` was not rerun with the
 held mirror.
 
 The figures of the 1262 s spec check and 30 min 3 s of `.ci/run` recorded

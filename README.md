@@ -299,8 +299,8 @@ make          # project venv, sizing report, core layout, model, Touchstone view
 make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-From a fresh clone with an empty HOME, `make pytest` took 21 s with the
-venv, and `make` 13 s after it, on the 8-core development machine. `.ci/run`, which
+From a fresh clone with an empty HOME, `make pytest` took 22 s with the
+venv, and `make` 14 s after it, on the 8-core development machine. `.ci/run`, which
 calls `make test`, took 12 min 55 s and 68.0 CPU minutes on a clean clone
 with nothing else running (doc/bench_times.rst). `make` also writes the
 Touchstone views and compiles the model.
