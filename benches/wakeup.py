@@ -34,7 +34,7 @@ PD_TIME     = 5e-7
 HOLD        = 2e-6
 CYCLE_STEP  = 2e-9
 SETTLED_DB  = 0.001
-CLAMP_V     = 1e-4
+HELD_V      = 1e-4
 HANDOVER_V  = 1e-3
 MIRROR      = "@n.xdut.xbias.xmp3.nsg13_lv_pmos[ids]"
 BIAS        = "xdut.xbias."
@@ -152,7 +152,7 @@ def node_voltages(plot, index=-1):
     return voltages
 
 
-def slow_nodes(state, powered_down, tolerance=CLAMP_V):
+def slow_nodes(state, powered_down, tolerance=HELD_V):
     """Nodes of STATE that lie further than TOLERANCE from the DC power-down point."""
     missing = sorted(set(state) - set(powered_down))
     if missing:
@@ -167,7 +167,7 @@ def bias_only(nodes, prefix=BIAS):
     The hand-over sets node voltages only. Held nodes at both ends of a coil
     leave its current free, and the operating point then drives amperes
     through it, so a power-down short enough to leave the RF nodes unsettled
-    (300 ns here) must run with pd_direct instead.
+    (0.4 us or less at the slow corners) must run with pd_direct instead.
     """
     outside = sorted(node for node in nodes if not node.startswith(prefix))
     if outside:
@@ -226,7 +226,7 @@ def tone_run(folder, name, pd_source, stop, carrier=CARRIER_HZ):
     return plot.vector("time").real, plot.vector("v(src)").real, plot.vector("v(rfout)").real
 
 
-# A check on the hand-over, at four to eight times its CPU time
+# A check on the hand-over, at three to eight times its CPU time
 def direct_run(folder, seconds):
     """The whole cycle in one tone run at the RF step, the tone starting WAKE before the release."""
     points, _, handover, release = power_cycle(seconds)
