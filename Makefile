@@ -19,7 +19,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv views model sizing tables layout touchstone datasheet lvs-klayout picture bench test pytest signoff mismatch crossings ruggedness ripple-slow wakeup-short poweron clean
+.PHONY: all venv views model sizing tables layout touchstone datasheet lvs-klayout picture bench test pytest signoff mismatch crossings ruggedness ripple-slow supply-step bench-times wakeup-short poweron clean
 
 all: views bench
 
@@ -135,14 +135,37 @@ crossings: venv
 	    grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
 
-# The ripple bench with a 1 MHz square ripple, outside CI, at slow_cold and at
-# fast_cold on the 1.08 V supply (slow_cold runs at 1.08 V already).
+# The ripple bench with a 1 MHz square ripple, outside CI, at the five corners.
+# signoff adds the 1.08 V case of the low-supply row at each corner.
 ripple-slow: venv layout
 	mkdir -p build/ripple-slow
-	signoff sim benches/ripple_slow.toml ripple --corner slow_cold,fast_cold --samples 0 -j 2 \
-		--at vdd=1.08 --at ripple_period=1e-6 --out build/ripple-slow/signoff \
+	signoff sim benches/ripple_slow.toml ripple --corner $(subst $(space),$(comma),$(TOUCHSTONE_CORNERS)) \
+		--samples 0 --at ripple_period=1e-6 --at ripple_periods=1.25 --at ripple_rising=0 \
+		--out build/ripple-slow/signoff \
 		> build/ripple-slow/ripple-slow.log 2>&1; \
 	    status=$$?; cat build/ripple-slow/ripple-slow.log; exit $$status
+
+# CPU time of each spec bench at the five corners, one job a bench, measured
+# by GNU time, outside CI. Run it on an idle machine after a sign-off run,
+# whose run folders give the runs of the spec check.
+SPEC_BENCHES := function sparam supply loop bias powerdown area ripple compression wakeup model
+
+bench-times: venv layout model
+	rm -rf build/bench-times
+	$(PYTHON) -m rapier.benchtimes $(CONFIG) build/bench-times $$(nproc) build/signoff/rapier/spec \
+		$(SPEC_BENCHES) | tee build/bench-times.txt
+
+# A 30 mV supply step at slow_cold and tt, and at fast_cold on 1.08 V, outside
+# CI. The picture of the slow_cold run goes into doc/.
+supply-step: venv layout
+	mkdir -p build/supply-step
+	{ signoff sim benches/step.toml supply_step --corner slow_cold,tt --samples 0 -j 2 \
+		--out build/supply-step/nominal && \
+	  signoff sim benches/step.toml supply_step --corner fast_cold --samples 0 --at vdd=1.08 \
+		--out build/supply-step/low; } > build/supply-step/supply-step.log 2>&1; \
+	    status=$$?; cat build/supply-step/supply-step.log; exit $$status
+	$(PYTHON) -m rapier.steps build/supply-step/nominal/spec/supply_step/slow_cold \
+		doc/supply_step.png "30 mV supply step at slow_cold, no carrier"
 
 # The wakeup bench from the DC power-down state (pd_time=0) and after 0.5 to
 # 10 us of power-down, and whole cycles in one tone run after 0.1 to 0.5 us,

@@ -10,7 +10,7 @@ from rapier.phasor import fundamental
 
 FIRST_DBM = -55.0
 STEPS = 56
-STEP_TIME = 8e-9
+STEP_TIME = 4e-9
 LEAD = 2e-9
 
 # The peaks of an OFDM record 6 dB below P1dB reach about 3 dB above it

@@ -6,7 +6,7 @@
 .include benches/harness.inc
 
 .param fc=2.45e9
-.param first_dbm=-55 steps=56 step_time=8n lead=2n
+.param first_dbm=-55 steps=56 step_time=4n lead=2n
 
 
 vsup    sup   0     {vdd}
@@ -23,7 +23,7 @@ brf     src   0     v = 2*sqrt(2*50*pow(10, (first_dbm + max(0, floor((time - le
 
 .control
 save v(src) v(rfout) v(vcc) i(vsup) v(xdut.c2) v(xdut.c3) v(xdut.b3)
-tran 10p 450n 0 10p
+tran 10p 226n 0 10p
 write compression.raw v(src) v(rfout) v(vcc) i(vsup) v(xdut.c2) v(xdut.c3)
 + v(xdut.b3)
 .endc

@@ -65,6 +65,16 @@ xres4   esense4 gnd gnd rsil w=0.5u l=60u
 xmsense sense sense vcc   vcc  sg13_lv_pmos w=800u  l=0.5u ng=80  ad=240p  as=240p  pd=1648u  ps=1648u
 xmpush  gate  sense vcc   vcc  sg13_lv_pmos w=1600u l=0.5u ng=160 ad=480p  as=480p  pd=3296u  ps=3296u
 
+* supply feed-forward into the held node
+* A supply edge couples charge into held, and QR0, Qsense and the push carry
+* twice it into the gate line, which then rises by more than the edge, as
+* the outputs' drain conductance needs. The charge needed follows the
+* outputs' gds/gm, about 10 pF worth at slow_cold and 5 pF at tt and
+* fast_hot, so 7.5 pF splits it. Bottom plates on VCC keep their substrate
+* load off held.
+xcff1   held  vcc   cap_cmim w=50u l=50u
+xcff2   held  vcc   cap_cmim w=50u l=50u
+
 * outputs: 10 um fingers at the reference's density, 480 and 760 of them
 xmp2    ref2  gate  head  vcc  sg13_lv_pmos w=4800u l=0.5u ng=480 ad=1440p as=1440p pd=9888u  ps=9888u
 xmp3    ref3  gate  head  vcc  sg13_lv_pmos w=7600u l=0.5u ng=760 ad=2280p as=2280p pd=15656u ps=15656u

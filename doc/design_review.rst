@@ -702,8 +702,9 @@ table below lists the findings.
 The held mirror as built was read as a designer, an integrator and an
 auditor would read it, with runs on copies. The table below lists the
 findings that concern the loop's verification, the states that no bench ran
-and the texts that had gone stale. The ripple findings (U2, U7) and those of
-the datasheet and the package (U6, U9) are not covered yet.
+and the texts that had gone stale. The ripple findings (U2, U7) are covered
+in section 13, and those of the datasheet and the package (U6, U9) are not
+covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -873,3 +874,64 @@ its 2.68 nA leak at fast_hot, and PD driven up the ramp with VCC kept stage
      - minor
      - The README defines each column as the bench computes it.
      - README section 4.
+
+13 Ripple at every rate
+=======================
+
+The review of the changed plan (W4) and two findings of section 11 concern
+the ripple figure and its cause. The table below gives the cover, with the
+figures of rapier-driver supply ripple AM, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U2
+     - The pending list blamed the slow-rate ripple on the loop's DC gain,
+       while a longer push added 2.5 dB of DC gain and changed neither the
+       1 MHz loop gain nor the DC sensitivity.
+     - serious
+     - A step run splits the path. 2 ns after a 30 mV edge at slow_cold
+       the ref3 mirror is +2.427063 %, of which +2.309847 % is the
+       outputs' drain conductance at 0.140 V of Vsd and +0.4597889 % the
+       V_SG that the gate line misses. The loop pulls it back over about
+       100 ns and stage 3 peaks at +1.655403 % after 30 ns. A capacitor
+       from VCC to the held node feeds the edge forward through QR0,
+       Qsense and the push, and brings the stage-3 peak to +0.8289964 %.
+       The 1 MHz figure falls from 0.1894153 to 0.09556934 dB at
+       slow_cold.
+     - `make supply-step` (slow_cold, tt, fast_cold at 1.08 V) and
+       doc/supply_step.png; `make ripple-slow` at the five corners; the
+       ripple bench in CI at every corner.
+   * - U7
+     - The ripple bench's window held the envelope's settling after the
+       carrier started, and the loop's response to the 15 mV step of the
+       supply's mean that the rising first edge made. slow_cold read
+       0.1372311 dB, where the ripple alone reads 0.1066549 dB.
+     - minor
+     - The ripple starts from VDD with a half step, and each cycle's
+       amplitude is taken against a run with the same drive on a steady
+       supply. The bench prints the earlier figure beside the new one
+       (am_rising_db) for this release.
+     - tests/test_envelope.py (a known AM on a settling envelope is
+       recovered against the steady run, and overstated without it);
+       tests/test_ripple.py (the ripple starts at VDD); ripple bench.
+   * - W4
+     - A capacitive divider from VCC onto the gate line cannot cancel the
+       outputs' drain conductance, which needs the gate line to rise by
+       more than the edge.
+     - serious
+     - The feed-forward goes through the held node, whose charge the push
+       doubles into the gate line, so the gate line overshoots the edge
+       (the gm share becomes -0.2682372 % at slow_cold). 10 pF overcorrected
+       tt and fast_hot, and 6.5 pF left the 1 MHz figure above 0.1 dB, so
+       7.5 pF is kept (design failures section 36).
+     - `make supply-step`; ripple bench in CI and `make ripple-slow` at the
+       five corners; loop bench (phase margin 78.36 to 80.07 degrees with
+       the held node's new pole).
+

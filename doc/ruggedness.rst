@@ -21,8 +21,9 @@ power, so the run is made at fast_cold and fast_hot.
 ========
 
 Each corner runs its own stepped sweep into 50 ohm, from -40 to -5 dBm of
-available input power in 1 dB steps of 8 ns, and takes the input P1dB from
-it as the compression bench does. The first three levels lie more than
+available input power in 1 dB steps, and takes the input P1dB from it as
+the compression bench does. The steps were 8 ns long in the run recorded
+here and are 4 ns long since the sweep was shortened for every bench. The first three levels lie more than
 20 dB below that P1dB at both corners. The IP is then driven with a tone
 3 dB above the input P1dB, given as available power from the 50 ohm source,
 into a lossless 50 ohm line that ends in 150 ohm. Eight line lengths put the

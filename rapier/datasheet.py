@@ -394,18 +394,21 @@ def plot_ripple(spec, corner, path, frequency=2.45e9):
     from rapier.phasor import cycle_amplitudes
     from rapier.raw import read_plot
     folder = Path(spec) / "ripple" / corner
-    rippled = read_plot(folder / "ripple.raw")
-    baseline = read_plot(folder / "baseline.raw")
-    t = rippled.vector("time").real
-    v = rippled.vector("v(rfout)").real
-    v = v - np.interp(t, baseline.vector("time").real, baseline.vector("v(rfout)").real)
+    runs = {name: read_plot(folder / f"{name}.raw") for name in ("ripple", "steady", "baseline")}
+    t = runs["ripple"].vector("time").real
+    v = runs["ripple"].vector("v(rfout)").real
+    v = v - np.interp(t, runs["baseline"].vector("time").real,
+                      runs["baseline"].vector("v(rfout)").real)
     middle, amplitude = cycle_amplitudes(t, v, frequency, 20e-9, t[-1])
-    level = 20 * np.log10(amplitude / np.mean(amplitude))
+    _, steady = cycle_amplitudes(runs["steady"].vector("time").real,
+                                 runs["steady"].vector("v(rfout)").real, frequency, 20e-9, t[-1])
+    level = 20 * np.log10(amplitude / steady)
     plt, figure, axis = _axes(size=(6.4, 3.0))
-    axis.plot(middle * 1e9, level)
+    axis.plot(middle * 1e9, level - np.mean(level))
     axis.set_xlabel("Time (ns)")
     axis.set_ylabel("Output envelope (dB)")
-    axis.set_title(f"30 mV, 20 MHz supply ripple at {corner}, 6 dB below P1dB", fontsize=9)
+    axis.set_title(f"30 mV, 20 MHz supply ripple at {corner}, 6 dB below P1dB, "
+                   "against a steady supply", fontsize=9)
     axis.grid(True, alpha=0.3)
     _save(plt, figure, path)
 

@@ -15,25 +15,42 @@ class NoWakeError(ValueError):
 # Ripple
 # ------------------------------------------------------------------------------
 
+def _without_baseline(t, v, t_baseline, v_baseline, t_start, t_stop):
+    """The record less the ripple that reaches the output without carrier."""
+    t_base, v_base = as_waveform(t_baseline, v_baseline)
+    if t_start < t_base[0] or t_stop > t_base[-1]:
+        raise ValueError(f"window [{t_start:.6g}, {t_stop:.6g}] s lies outside "
+                         f"the baseline [{t_base[0]:.6g}, {t_base[-1]:.6g}] s")
+    inside = (t >= t_base[0]) & (t <= t_base[-1])
+    return t[inside], v[inside] - np.interp(t[inside], t_base, v_base)
+
+
 def ripple_am_pp_db(t, v, frequency, t_start, t_stop, t_baseline=None,
-                    v_baseline=None):
-    """Peak-to-peak output amplitude modulation in dB over the window."""
+                    v_baseline=None, t_steady=None, v_steady=None):
+    """Peak-to-peak output amplitude modulation in dB over the window.
+
+    With a steady run (the same drive on a steady supply), each cycle's
+    amplitude is taken against that run's amplitude in the same cycle, so the
+    envelope's own settling after the carrier starts does not count as ripple.
+    """
     t, v = as_waveform(t, v)
     if (t_baseline is None) != (v_baseline is None):
         raise ValueError("baseline needs both its time and its values")
+    if (t_steady is None) != (v_steady is None):
+        raise ValueError("steady run needs both its time and its values")
 
     # The baseline run has the ripple without carrier. Subtracting it removes the
     # baseband ripple, which would otherwise leak into the one-cycle phasors.
     if t_baseline is not None:
-        t_base, v_base = as_waveform(t_baseline, v_baseline)
-        if t_start < t_base[0] or t_stop > t_base[-1]:
-            raise ValueError(f"window [{t_start:.6g}, {t_stop:.6g}] s lies outside "
-                             f"the baseline [{t_base[0]:.6g}, {t_base[-1]:.6g}] s")
-        inside = (t >= t_base[0]) & (t <= t_base[-1])
-        t = t[inside]
-        v = v[inside] - np.interp(t, t_base, v_base)
+        t, v = _without_baseline(t, v, t_baseline, v_baseline, t_start, t_stop)
 
     _, amplitude = cycle_amplitudes(t, v, frequency, t_start, t_stop)
+    if t_steady is not None:
+        _, steady = cycle_amplitudes(*as_waveform(t_steady, v_steady), frequency,
+                                     t_start, t_stop)
+        if steady.min() <= 0:
+            raise ValueError("steady carrier amplitude falls to zero inside the window")
+        amplitude = amplitude / steady
     if amplitude.min() <= 0:
         raise ValueError("carrier amplitude falls to zero inside the window")
     return float(20.0 * np.log10(amplitude.max() / amplitude.min()))

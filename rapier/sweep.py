@@ -11,7 +11,7 @@ from rapier.spice import harness, run
 FIRST_DBM = -55.0
 STEP_DB   = 1.0
 STEPS     = 56
-STEP_TIME = 8e-9
+STEP_TIME = 4e-9
 LEAD      = 2e-9
 
 FIXTURE = """

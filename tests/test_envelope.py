@@ -62,6 +62,33 @@ def test_ripple_baseline_removes_baseband():
     assert cleaned == pytest.approx(expected, abs=3e-3)
 
 
+def test_ripple_against_steady_run():
+    # The envelope settles over tens of cycles while a square ripple moves it by
+    # a known 0.2 dB. Only the steady run's ratio recovers the ripple alone.
+    def settling(time):
+        return 0.5 * (1.0 - 0.05 * np.exp(-time / (12 * PERIOD)))
+
+    t = uneven_time(60)
+    ripple = square(t, 20 * PERIOD, 0.0, 10 ** (0.1 / 20), 10 ** (-0.1 / 20), 0.01 * PERIOD)
+    v = settling(t) * ripple * np.cos(2 * np.pi * F_CARRIER * t + 0.3)
+    t_steady = uneven_time(60, seed=7)
+    v_steady = settling(t_steady) * np.cos(2 * np.pi * F_CARRIER * t_steady + 0.3)
+
+    window = (5 * PERIOD, 60 * PERIOD)
+    settled_too = ripple_am_pp_db(t, v, F_CARRIER, *window)
+    assert settled_too > 0.2 + 0.1
+
+    result = ripple_am_pp_db(t, v, F_CARRIER, *window, t_steady=t_steady, v_steady=v_steady)
+    assert result == pytest.approx(0.2, abs=2e-3)
+
+
+def test_ripple_steady_run_needs_both():
+    t = uneven_time(20)
+    v = np.cos(2 * np.pi * F_CARRIER * t)
+    with pytest.raises(ValueError):
+        ripple_am_pp_db(t, v, F_CARRIER, 2 * PERIOD, 10 * PERIOD, t_steady=t)
+
+
 def test_ripple_window_outside():
     t = uneven_time(20)
     v = np.cos(2 * np.pi * F_CARRIER * t)

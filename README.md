@@ -22,7 +22,8 @@ AM-PM into system simulation, and the datasheet is `doc/datasheet.rst`.
         2.09 pF,  stage 2      Csh, coil, Cblk    stage 3, 64 fingers (drawn core)
         4.68 nH   + QR2 (6)                       + QR3 (8), base loading
                      ^ ref2 (750 pF)                 ^ ref3 (1.1 nF)
- IREF ------ bias: NMOS input, held PMOS mirror, 360 pF gate bypass, header
+ IREF ------ bias: NMOS input, held PMOS mirror, 360 pF gate bypass, supply
+                   feed-forward, header
  PD   ------ power-down: header off, gate line lifted, replica bases grounded
 ```
 
@@ -94,48 +95,48 @@ samples has no figure without mismatch.
 
 | Row | Limit | tt | Worst | Worst at | Source |
 |-----|-------|----|-------|----------|--------|
-| Gain at 2.45 GHz, transient (function) | at least 17 dB | 27.05824 dB | 23.50758 dB | slow_hot | extracted core |
-| Small-signal S21 at 2.45 GHz | at least 17 dB | 27.05057 dB | 23.53321 dB | slow_hot | extracted core |
+| Gain at 2.45 GHz, transient (function) | at least 17 dB | 27.05827 dB | 23.50759 dB | slow_hot | extracted core |
+| Small-signal S21 at 2.45 GHz | at least 17 dB | 27.05061 dB | 23.53322 dB | slow_hot | extracted core |
 | Stability, lowest mu from 1 MHz to 30 GHz | at least 1 | 1.000000515 | 1.000000417 | fast_cold | extracted core |
-| Output P1dB | at least 7 dBm | 10.23307 dBm | 9.003077 dBm | slow_hot | extracted core |
-| PAE at P1dB | at least 12 % | 18.4919 % | 16.21139 % | slow_hot | extracted core |
-| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 0.9928649 deg | 1.493162 deg | slow_hot | extracted core |
-| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07337739 dB | 0.1372191 dB | slow_cold | extracted core |
-| Wake-up to within 0.2 dB, slower of the DC state and 0.5 us of power-down | at most 1 us | 0.3906456 us | 0.4047923 us | slow_hot | extracted core |
+| Output P1dB | at least 7 dBm | 10.24626 dBm | 9.018187 dBm | slow_hot | extracted core |
+| PAE at P1dB | at least 12 % | 18.46912 % | 16.28289 % | slow_hot | extracted core |
+| AM-PM, 20 dB back-off to P1dB | at most 3 deg | 1.01438 deg | 1.512615 deg | slow_hot | extracted core |
+| Output AM under supply ripple, 6 dB below P1dB | at most 0.2 dB | 0.07420957 dB | 0.07649561 dB | slow_hot | extracted core |
+| Wake-up to within 0.2 dB, slower of the DC state and 0.5 us of power-down | at most 1 us | 0.3866985 us | 0.3975056 us | slow_hot | extracted core |
 | Quiescent power | at most 65 mW (tt) | 55.407191762 mW |  |  | extracted core |
-| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % |  | 5.6749486015 % | tt sample 10 | extracted core |
-| Model P1dB against transistors | at most 0.5 dB | 0.08841487 dB | 0.1642748 dB | fast_cold | model against extracted core |
-| Peak collector voltage at P1dB (reported) | none | 2.130147 V | 2.347136 V | fast_cold | extracted core |
-| EVM, 64-QAM OFDM 6 dB below P1dB (stretch) | at most 4.4 % | 3.113359 % | 3.158015 % | fast_hot | model |
-| Power-down current at 85 C (stretch, not met) | at most 1 uA | 0.55358335116 uA | 1.9146463139 uA | fast_cold and fast_hot, temp=85 | extracted core |
-| Input match S11 (project row) | at most -10 dB | -18.35544 dB | -17.38063 dB | slow_hot | extracted core |
-| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB |  | 0.1460778 dB | fast_cold vdd=1.08 | extracted core |
-| Model P1dB (project row) | at least 7 dBm | 10.14465 dBm | 8.93849 dBm | slow_hot | model |
+| Mirror ratio error, 10 fixed-seed samples at tt | at most 10 % |  | 5.8103452032 % | tt sample 2 | extracted core |
+| Model P1dB against transistors | at most 0.5 dB | 0.07963185 dB | 0.1555378 dB | fast_hot | model against extracted core |
+| Peak collector voltage at P1dB (reported) | none | 2.132433 V | 2.351467 V | fast_cold | extracted core |
+| EVM, 64-QAM OFDM 6 dB below P1dB (stretch) | at most 4.4 % | 3.102198 % | 3.155999 % | fast_hot | model |
+| Power-down current at 85 C (stretch, not met) | at most 1 uA | 0.55359128392 uA | 1.9146417021 uA | fast_cold and fast_hot, temp=85 | extracted core |
+| Input match S11 (project row) | at most -10 dB | -18.35543 dB | -17.38064 dB | slow_hot | extracted core |
+| Output AM under ripple, fast_cold at 1.08 V (project row) | at most 0.2 dB |  | 0.06056456 dB | fast_cold vdd=1.08 | extracted core |
+| Model P1dB (project row) | at least 7 dBm | 10.16663 dBm | 8.959265 dBm | slow_hot | model |
 | Rail less IREF pin voltage (project row) | at least 0.2 V | 0.77393069347 V | 0.61173012851 V | slow_hot | extracted core |
-| Powered operating point against the woken state (project row) | at most 0.01 % | 7.283594e-07 % | 2.765217e-05 % | slow_cold | extracted core |
-| S21 change over 30 mV of supply (project row) | at most 0.05 dB | 0.028011653089 dB | 0.030054648914 dB | fast_cold | extracted core |
-| S21 change over 30 mV, fast_cold at 1.08 V (project row) | at most 0.05 dB |  | 0.03723222552 dB | fast_cold vdd=1.08 | extracted core |
-| Held-mirror loop phase margin, 10 pF on IREF (project row) | at least 45 deg | 82.56051 deg | 80.90673 deg | fast_cold | extracted core |
-| Held-mirror loop phase margin, nothing on IREF (project row) | at least 45 deg | 82.5492 deg | 80.89754 deg | fast_cold ciref=0 | extracted core |
-| Held-mirror start-up from power-down (project row) | at most 1 us | 0.3407335 us | 0.3587844 us | slow_hot | extracted core |
-| MIM and MOS gate area of the IP (project row) | at most 0.3 mm^2 | 0.2922947 mm^2 |  |  | netlist |
+| Powered operating point against the woken state (project row) | at most 0.01 % | 1.976684e-07 % | 6.336912e-07 % | slow_hot | extracted core |
+| S21 change over 30 mV of supply (project row) | at most 0.05 dB | 0.028013755678 dB | 0.030017765879 dB | fast_cold | extracted core |
+| S21 change over 30 mV, fast_cold at 1.08 V (project row) | at most 0.05 dB |  | 0.037227481249 dB | fast_cold vdd=1.08 | extracted core |
+| Held-mirror loop phase margin, 10 pF on IREF (project row) | at least 45 deg | 79.28473 deg | 78.36982 deg | fast_cold | extracted core |
+| Held-mirror loop phase margin, nothing on IREF (project row) | at least 45 deg | 79.27472 deg | 78.36136 deg | fast_cold ciref=0 | extracted core |
+| Held-mirror start-up from power-down (project row) | at most 1 us | 0.2431597 us | 0.3116759 us | fast_hot | extracted core |
+| MIM and MOS gate area of the IP (project row) | at most 0.3 mm^2 | 0.2972947 mm^2 |  |  | netlist |
 
 The datasheet, `doc/datasheet.rst`, gives the same rows with the figures of
 each corner, the fitted model parameters, S-parameter and ruggedness figures
-and the main curves. The model's P1dB lies 0.056 to 0.164 dB below the
-transistors'. The EVM at 6 dB below P1dB is 3.074 to 3.158 %, and the output
-spectrum keeps 6.531 dB or more below the 802.11g transmit mask at every
+and the main curves. The model's P1dB lies 0.048 to 0.156 dB below the
+transistors'. The EVM at 6 dB below P1dB is 3.068 to 3.156 %, and the output
+spectrum keeps 6.532 dB or more below the 802.11g transmit mask at every
 corner.
 
 The lowest mu in the band where the IP has gain, 0.5 to 10 GHz, is printed
-beside mu_min: 1.080040 at tt and 1.075494 at fast_cold, both at 0.5 GHz.
+beside mu_min: 1.079994 at tt and 1.075416 at fast_cold, both at 0.5 GHz.
 The compression bench also prints the peaks of stage 3. At P1dB the
-collector reaches 2.130 V at tt and 2.347 V at fast_cold, and the
-collector-base voltage 1.327 V and 1.509 V. At 3 dB above P1dB, the peaks of
-an OFDM record 6 dB below P1dB, Vcb reaches 1.821 V at fast_hot. Over the
+collector reaches 2.132 V at tt and 2.351 V at fast_cold, and the
+collector-base voltage 1.329 V and 1.513 V. At 3 dB above P1dB, the peaks of
+an OFDM record 6 dB below P1dB, Vcb reaches 1.825 V at fast_hot. Over the
 whole sweep, which ends 10 to 15 dB above the input P1dB, Vcb reaches
-2.604 V at fast_cold. The driver's own 1 dB compression lies 7.928 dB above
-its level at chain P1dB at tt and 7.144 dB at slow_cold.
+2.629 V at fast_cold. The driver's own 1 dB compression lies 7.916 dB above
+its level at chain P1dB at tt and 7.131 dB at slow_cold.
 
 The ruggedness run (`make ruggedness`, doc/ruggedness.rst) was made with the
 earlier bias and has not been repeated. Under a 3:1 load at its eight phases,
@@ -164,8 +165,8 @@ datasheet is `doc/datasheet.rst`. The design review and its cover are in
 long mismatch run in `doc/mismatch.rst`, the crossings in
 `doc/crossings.rst`, power-on and the reference input in
 `doc/power_on.rst`, wake-up after a short power-down in
-`doc/short_powerdown.rst`, and the CPU time of each bench in
-`doc/bench_times.rst`.
+`doc/short_powerdown.rst`, supply ripple at every rate in `doc/ripple.rst`,
+and the CPU time of each bench in `doc/bench_times.rst`.
 
 ## 4 Bias
 
@@ -178,7 +179,9 @@ line at twice its value, which closes the loop, so the reference carries
 about 0.4 mA and the outputs feed ref2 (2.4 mA, QR2 of 6 emitters) and ref3
 (3.8 mA, QR3 of 8 emitters). The gate line is the loop's only
 high-impedance node, with a PMOS bypass of about 360 pF to VCC as its
-dominant pole. The ref nodes are bypassed by NMOS capacitors in inversion
+dominant pole. A 7.5 pF MIM capacitor from VCC to the held node feeds each
+supply edge forward through QR0, Qsense and the push, so that the gate line
+rises by more than the edge, as the outputs' drain conductance needs. The ref nodes are bypassed by NMOS capacitors in inversion
 (750 pF and 1.1 nF), which are grounded in power-down. In power-down an
 inverter lifts the gate line to VCC and the header cuts the mirror sources.
 On wake-up a start-up device pulls the gate line down until the held node
@@ -190,7 +193,7 @@ chip does, because the powered operating point of the loop fails to
 converge for some mismatch samples. The RF and AC benches run without
 mismatch and start at the powered operating point, which the loop bench
 shows at every corner to be the state that a wake-up from the DC power-down
-state reaches (startup_final_error_pct, 2.8e-5 % at most, held to 0.01 % by
+state reaches (startup_final_error_pct, 6.4e-7 % at most, held to 0.01 % by
 the project's row powered_state).
 
 The table below gives the replica currents from the bias bench of the
@@ -219,11 +222,11 @@ powered-on value.
 
 | Corner    | Phase margin, 10 pF | Phase margin, 0 pF | Crossover | DC loop gain | Phase at 1 kHz | Gain at 1 MHz | Start-up |
 |-----------|------|------|------|------|------|------|------|
-| tt        | 82.5605 deg | 82.5492 deg | 3.536 MHz | 32.35 dB | -0.667 deg | 11.02 dB | 0.3407 us |
-| slow_hot  | 83.9546 deg | 83.9401 deg | 3.199 MHz | 32.14 dB | -0.721 deg | 10.15 dB | 0.3588 us |
-| slow_cold | 82.3635 deg | 82.3346 deg | 3.350 MHz | 31.25 dB | -0.622 deg | 10.54 dB | 0.3566 us |
-| fast_cold | 80.9067 deg | 80.8975 deg | 3.763 MHz | 31.99 dB | -0.603 deg | 11.55 dB | 0.3391 us |
-| fast_hot  | 83.1067 deg | 83.1027 deg | 3.454 MHz | 32.15 dB | -0.668 deg | 10.82 dB | 0.3428 us |
+| tt        | 79.2847 deg | 79.2747 deg | 3.562 MHz | 32.35 dB | -0.668 deg | 11.03 dB | 0.2432 us |
+| slow_hot  | 79.9846 deg | 79.9717 deg | 3.221 MHz | 32.14 dB | -0.722 deg | 10.15 dB | 0.2209 us |
+| slow_cold | 79.2595 deg | 79.2318 deg | 3.375 MHz | 31.25 dB | -0.622 deg | 10.55 dB | 0.2999 us |
+| fast_cold | 78.3698 deg | 78.3614 deg | 3.789 MHz | 31.99 dB | -0.603 deg | 11.55 dB | 0.2609 us |
+| fast_hot  | 80.0735 deg | 80.0705 deg | 3.475 MHz | 32.15 dB | -0.669 deg | 10.82 dB | 0.3117 us |
 
 The DC supply sensitivity of the gain is given below, from the supply bench
 (S21 at 2.45 GHz at vdd + 15 mV less S21 at vdd - 15 mV, with the stage-3
@@ -231,31 +234,39 @@ collector current and both mirror outputs).
 
 | Corner    | S21 step | Stage-3 current | ref3 mirror | ref2 mirror |
 |-----------|----------|-----------------|-------------|-------------|
-| tt | +0.0280116 dB | +0.493 % | +0.288 % | +0.270 % |
-| slow_hot | +0.0180755 dB | +0.329 % | +0.178 % | +0.117 % |
-| slow_cold | +0.0129410 dB | +0.354 % | +0.159 % | -0.046 % |
-| fast_cold | +0.0300546 dB | +0.569 % | +0.286 % | +0.277 % |
-| fast_hot | +0.0223575 dB | +0.442 % | +0.216 % | +0.211 % |
-| fast_cold at 1.08 V | +0.0372322 dB | +0.645 % | +0.382 % | +0.299 % |
+| tt | +0.0280138 dB | +0.493 % | +0.288 % | +0.270 % |
+| slow_hot | +0.0180800 dB | +0.329 % | +0.178 % | +0.117 % |
+| slow_cold | +0.0129370 dB | +0.354 % | +0.159 % | -0.046 % |
+| fast_cold | +0.0300178 dB | +0.567 % | +0.286 % | +0.277 % |
+| fast_hot | +0.0223638 dB | +0.442 % | +0.216 % | +0.211 % |
+| fast_cold at 1.08 V | +0.0372275 dB | +0.644 % | +0.382 % | +0.299 % |
 
 The output AM under a 30 mV square ripple, 6 dB below P1dB, is given below
-at 20 MHz from the sign-off run and at 1 MHz from `make ripple-slow`, at the
-two corners with the least margin.
+at 20 MHz from the sign-off run and at 1 MHz from `make ripple-slow`. Each
+carrier cycle's amplitude is taken against a run with the same drive on a
+steady supply, and the ripple starts from VDD, so that neither the
+envelope's settling after the carrier starts nor a step of the supply's
+mean counts as ripple (doc/ripple.rst).
 
 | Corner | 20 MHz | 1 MHz |
 |--------|--------|-------|
-| slow_cold | 0.1372191 dB | 0.1900735 dB |
-| fast_cold at 1.08 V | 0.1460778 dB | 0.1906399 dB |
+| tt | 0.07420957 dB | 0.0562354 dB |
+| slow_hot | 0.07649561 dB | 0.08021705 dB |
+| slow_cold | 0.05737654 dB | 0.09556934 dB |
+| fast_cold | 0.06762159 dB | 0.04247918 dB |
+| fast_hot | 0.07487229 dB | 0.04436181 dB |
+| fast_cold at 1.08 V | 0.06056456 dB | 0.08711502 dB |
 
-A supply step moves the mirror outputs at once through their output
-conductance, and the loop, with 10.1 to 11.5 dB of gain at 1 MHz where
-twice the reference device's gm meets the gate bypass, pulls back too
-little of it at slow rates. The 1 MHz figures lie close to the 0.2 dB limit
-(signoff/pending, ripple_slow_rate).
-With the MIM banks of the earlier bias and 2 pF on IREF the 20 MHz figures
-were 0.1150248 dB at slow_cold and 0.1563237 dB at fast_cold on 1.08 V, and
-0.1377486 dB at slow_cold with 10 pF. The slow_cold margin of the earlier
-bias is not reached (design failures section 27, signoff/pending).
+A supply edge moves the mirror outputs at once through their drain
+conductance, since the gate line follows VCC through its bypass while their
+Vsd takes the whole edge. The loop pulls the current back only over about
+100 ns, whatever its DC gain. A 7.5 pF capacitor from VCC to the held node
+feeds each edge forward, and after a 30 mV step at slow_cold stage 3 peaks
+at +0.8289964 % instead of +1.655403 % (`make supply-step`). Without it the
+20 MHz figure read 0.1066549 dB at slow_cold and 0.119316 dB at fast_cold
+on 1.08 V, and the 1 MHz figure 0.1894153 dB and 0.1892101 dB. The same
+ripple bench as it stood before, rising from its low level, read
+0.1372191 dB and 0.1460778 dB at 20 MHz.
 
 ## 5 Core layout
 
@@ -280,13 +291,14 @@ MOS gate area of each block.
 | driver | 0.0014 mm^2 |
 | interstage | 0.0030 mm^2 |
 | output_stage | 0.0000 mm^2 |
-| bias | 0.2134 mm^2 |
+| bias | 0.2184 mm^2 |
 | output_network | 0.0745 mm^2 |
-| whole IP (MIM 0.0789, MOS 0.2134) | 0.2923 mm^2 |
+| whole IP (MIM 0.0839, MOS 0.2134) | 0.2973 mm^2 |
 
-The row capacitor_area holds the total at 0.3 mm^2 or less. The MIM left is
-the matching network, the DC blocks and the 101 pF supply decoupling, all
-below the kit's largest device (rule MIM.g).
+The row capacitor_area holds the total at 0.3 mm^2 or less. The MIM is
+the matching network, the DC blocks, the 101 pF supply decoupling and the
+bias's 7.5 pF supply feed-forward, all below the kit's largest device (rule
+MIM.g).
 
 ![output_stage layout](doc/output_stage_layout.png)
 
@@ -314,6 +326,9 @@ plots of the datasheet under `doc/datasheet`, `make ruggedness` runs the
 3:1 VSWR run at fast_cold and fast_hot (about 12 min on two cores),
 `make mismatch` runs 100 fixed-seed samples of the bias bench at tt and
 fast_hot, `make ripple-slow` runs the ripple bench with a 1 MHz ripple,
+`make supply-step` runs a 30 mV supply step without carrier and redraws
+`doc/supply_step.png`, `make bench-times` times each spec bench at the five
+corners by GNU time (on an idle machine),
 `make wakeup-short` runs the wakeup bench from the DC power-down state and
 after 0.1 to 10 us of power-down, `make poweron` runs the supply ramps,
 the IREF pin with VCC off and the IP without its reference, `make crossings` runs the shortest bench of each block at the
