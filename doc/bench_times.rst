@@ -95,3 +95,15 @@ against 5 ps with 4 ns steps, and the ripple bench's shorter sweep and
 In those checks, with seven runs sharing the 8-core machine, the
 compression bench took 70.1 s of user CPU at tt with 4 ns steps against
 149.8 s with 8 ns, and the model bench 89.7 s against 141.4 s.
+
+4 Continuous integration
+========================
+
+`.ci/run` on a clean clone of the commit that added the supply feed-forward,
+with an empty HOME and a copy of the locked files beside it, on the 8-core
+machine with nothing else running, took 9 min 13 s and 49.4 CPU minutes
+(2875.5 s user and 86.3 s system, GNU time over every process it started:
+ngspice, Python, KLayout and pip). signoff ran as many jobs as the machine
+has cores. The spec check of signoff/rapier.toml took 361 s of wall time
+and its planted faults 141 s, and its values.csv was identical to that of
+`make datasheet` in the work tree.

@@ -158,7 +158,8 @@ each corner as Touchstone files under `build/touchstone`.
 | fast_cold | 29.43 dB | -19.45 dB | -2.67 dB |
 | fast_hot  | 26.01 dB | -19.32 dB | -2.80 dB |
 
-Items still open, with their reasons, are listed in `signoff/pending`. The
+Items still open, with their reasons, are listed in `signoff/pending`, which
+`.ci/run` prints before its tests. The
 datasheet is `doc/datasheet.rst`. The design review and its cover are in
 `doc/design_review.rst`, the failures met so far in
 `doc/design_failures.rst`, the ruggedness run in `doc/ruggedness.rst`, the
@@ -313,7 +314,7 @@ make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff 
 
 From a fresh clone with an empty HOME, `make pytest` took 22 s with the
 venv, and `make` 14 s after it, on the 8-core development machine. `.ci/run`, which
-calls `make test`, took 12 min 55 s and 68.0 CPU minutes on a clean clone
+calls `make test`, took 9 min 13 s and 49.4 CPU minutes on a clean clone
 with nothing else running (doc/bench_times.rst). `make` also writes the
 Touchstone views and compiles the model.
 
