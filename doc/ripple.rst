@@ -123,7 +123,25 @@ fast_cold at 1.08 V   0.06056456 dB
 
 Without the feed-forward the same measure read 0.1066549 dB at slow_cold
 and 0.119316 dB at fast_cold on 1.08 V at 20 MHz, and 0.1894153 dB and
-0.1892101 dB at 1 MHz (ripple bench and `make ripple-slow` on a copy without
-xcff1 and xcff2). The earlier measure read 0.1372191 dB and 0.1460778 dB at
-20 MHz. Every corner now reads under the 0.1 dB that the design aims at, at
-both rates, and the specification's limit is 0.2 dB.
+0.1892101 dB at 1 MHz (the ripple bench and the command of
+`make ripple-slow`, run before xcff1 and xcff2 were added). Every corner now reads under the 0.1 dB that the design
+aims at, at both rates, and the specification's limit is 0.2 dB.
+
+Where the outputs keep more Vsd (tt, fast_hot) the feed-forward
+overcorrects, and their 20 MHz figure rises while that of the worst corners
+falls. The table below compares the earlier measure (am_rising_db) with and
+without the feed-forward, since the bench without it was not run at every
+corner with the new measure. The figures without it come from the previous
+sign-off run (tt, slow_cold, fast_cold at 1.08 V) and from the ripple bench
+on a copy without xcff1 and xcff2 (slow_hot, fast_hot).
+
+===================== ============= =============
+Corner, 20 MHz        without       with 7.5 pF
+===================== ============= =============
+tt                    0.07337739 dB 0.08130984 dB
+slow_hot              0.07732210 dB 0.07579955 dB
+slow_cold             0.1372191 dB  0.07359995 dB
+fast_cold             not run       0.07373266 dB
+fast_hot              0.06001576 dB 0.08304179 dB
+fast_cold at 1.08 V   0.1460778 dB  0.07075346 dB
+===================== ============= =============
