@@ -28,8 +28,8 @@ by more than the edge, which is what the outputs' drain conductance needs.
 The charge needed follows gds/gm of the outputs, about 10 pF worth at
 slow_cold and 5 pF at tt and fast_hot (design failures section 36), so
 7.5 pF leaves slow_cold slightly undercorrected and tt and fast_hot slightly
-overcorrected. It adds a pole on the held node near 70 MHz, which lowers the
-loop's phase margin by 2.5 to 4.0 degrees.
+overcorrected. It adds a pole on the held node, far above the loop's
+crossover, which lowers the loop's phase margin by 2.5 to 4.0 degrees.
 
 2 Method
 ========
