@@ -107,3 +107,10 @@ ngspice, Python, KLayout and pip). signoff ran as many jobs as the machine
 has cores. The spec check of signoff/rapier.toml took 361 s of wall time
 and its planted faults 141 s, and its values.csv was identical to that of
 `make datasheet` in the work tree.
+
+On two cores (`taskset -c 0,1`, so signoff ran two jobs), a clean clone of
+the final commit of the ripple work passed `.ci/run` in 22 min 29 s and
+39.2 CPU minutes (2278.1 s user and 71.2 s system, GNU time), with the spec
+check of signoff/rapier.toml taking 967 s and its planted faults 321 s. Its
+CPU time is lower than the 8-core run's 49.4 minutes; the cause of the
+difference (eight jobs sharing the memory and caches) was not measured.

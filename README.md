@@ -315,7 +315,7 @@ make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff 
 From a fresh clone with an empty HOME, `make pytest` took 22 s with the
 venv, and `make` 14 s after it, on the 8-core development machine. `.ci/run`, which
 calls `make test`, took 9 min 13 s and 49.4 CPU minutes on a clean clone
-with nothing else running (doc/bench_times.rst). `make` also writes the
+with nothing else running, and 22 min 29 s on two cores (doc/bench_times.rst). `make` also writes the
 Touchstone views and compiles the model.
 
 signoff uses every core that the process may run on. `make test
