@@ -312,8 +312,8 @@ make          # project venv, sizing report, core layout, model, Touchstone view
 make test     # pytest, the compiled model, the kit's KLayout LVS, then signoff run on every configuration
 ```
 
-From a fresh clone with an empty HOME, `make pytest` took 22 s with the
-venv, and `make` 14 s after it, on the 8-core development machine. `.ci/run`, which
+From a fresh clone with an empty HOME, `make pytest` took 20 s with the
+venv, `make` 12 s after it and `make test` 7 min 1 s, on the 8-core development machine. `.ci/run`, which
 calls `make test`, took 9 min 13 s and 49.4 CPU minutes on a clean clone
 with nothing else running, and 22 min 29 s on two cores (doc/bench_times.rst). `make` also writes the
 Touchstone views and compiles the model.
