@@ -853,9 +853,9 @@ its 2.68 nA leak at fast_hot, and PD driven up the ramp with VCC kept stage
        conducts, and the IREF pin rose to the host's rail (1.204 V from a
        1.32 V rail at slow_cold), which the datasheet's rating did not say.
      - minor
-     - The poweron bench prints the pin's peak, and the datasheet rates the
-       pin below the host's rail while VCC ramps (1.208505 V at most). The
-       gates see no more than the highest supply, so the circuit is kept.
+     - The datasheet puts the pin at most 1 mV above the host's rail for 1
+       or 10 us ramps and higher for faster ones. With those ramps the gates
+       see at most the highest supply, so the circuit is kept.
      - poweron bench of `make poweron`, with a 1.32 V host rail at
        slow_cold.
    * - V4

@@ -129,8 +129,10 @@ fast_hot  1.32 V     1 us   0.8266672 V  0.8901741 V
 fast_hot  1.32 V     10 us  0.8636071 V  0.8702808 V
 ========= ========== ====== ============ ============
 
-The pin never rises above the host's rail, so the thin gates of xmna, xmnb
-and the clamp see no more than the highest supply of the specification.
+With these ramps the pin rises at most 1 mV above the host's rail
+(1.080853 V from a 1.08 V rail), and the thin gates of xmna, xmnb and the
+clamp see no more than the highest supply of the specification. A faster
+ramp lifts the pin further above the host's rail, as a 0.1 us ramp does.
 
 5 IREF pin with VCC off
 =======================

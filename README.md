@@ -68,12 +68,13 @@ fast_hot the start-up device keeps 2.005 mA of supply flowing.
 
 While VCC is off a small clamp takes the reference to ground, so the host
 may bring IREF up first, and the pin then sits at 0.695 to 0.833 V with
-200 uA. Part way up a VCC ramp it can rise to the host's rail (1.209 V at
-most from a 1.32 V rail at slow_cold). PD must be high while VCC rises. With PD low, a 1 us supply ramp
-drives stage 3 to 2.634 times its final current at fast_hot (124.8 mA of
-supply), because the bias loop cannot hold the mirror below about 0.9 V.
-Released after the ramp, the IP settles within 0.42 us without overshoot.
-The figures of `make poweron` are in doc/power_on.rst.
+200 uA. With a 1 or 10 us VCC ramp it can rise to about the host's rail
+(1.209 V at most from a 1.32 V rail at slow_cold), and a faster ramp lifts
+it above that rail. PD must be high while VCC rises. With PD low, a 1 us
+supply ramp drives stage 3 to 2.634 times its final current at fast_hot
+(124.8 mA of supply), because the bias loop cannot hold the mirror below
+about 0.9 V. Released after the ramp, the IP settles within 0.42 us without
+overshoot. The figures of `make poweron` are in doc/power_on.rst.
 
 ## 3 Results
 
